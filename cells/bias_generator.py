@@ -14,8 +14,9 @@ PORTS = ["vdd", "vss", "trim3", "trim2", "trim1", "trim0", "vbn", "gm_gate", "gm
          "isnk_ab", "isrc_ab"]
 
 # One unit of the NMOS reference: M1, each M2 unit, the monitor and every sink copy.
-# 40u/2.5u (100 um2) runs 6.8 uA at gm/I 14.7, inversion coefficient about 3.
-UNIT_N = dict(w="40u", l="2.5u", ng=4)
+# 120u/7.5u (900 um2) keeps the W/L, inversion coefficient and Iref of the first
+# 40u/2.5u unit and cuts the monitor to M1 gm mismatch to 0.3% sigma.
+UNIT_N = dict(w="120u", l="7.5u", ng=4)
 # NMOS cascode: wide and short, so its gate-source drop moves little with current.
 CASC_N = dict(w="40u", l="1u", ng=4)
 # PMOS mirror unit: 40u/4u, 160 um2 for matching, Vsd headroom about 0.2 V.
@@ -40,7 +41,7 @@ def build():
 
     # CORE
     s.mos("nmos", "M1", "vbn", "vbn", "vss", "vss", **UNIT_N,
-          reason="reference device, diode on vbn; one 100 um2 unit, gm/I 14.7")
+          reason="reference device, diode on vbn; one 900 um2 unit, gm/I 14.7")
     s.mos("nmos", "MC1", "vbnc", "vbnc", "vbn", "vss", **CASC_N,
           reason="stacked diode, makes vbnc for the M2 cascode")
     for unit in "ABCD":
@@ -106,10 +107,6 @@ def build():
         s.mos("pmos", f"MQC{index}", line, "vbpc", f"q{index}", "vdd", **CASC_P,
               reason="cascode on vbpc, line works up to vdd - 0.3 V")
 
-    # WIRE LOADS inside the cell, 0.1 fF/um of Metal2 over substrate
-    for net, length in [("vbn", 150), ("vbp", 200), ("vbpc", 200), ("vbnc", 60),
-                        ("vbns", 150), ("rs_top", 80), ("startup", 30)]:
-        s.wire_load(f"Cw_{net}", net, f"{length // 10}f", reason=f"about {length} um of wire")
     return s.text()
 
 

@@ -10,7 +10,6 @@ PIN_OFFSETS = {
     "pmos": {"s": (20, -30), "g": (-20, 0), "d": (20, 30), "b": (20, 0)},
     "rppd": {"p": (0, -30), "m": (0, 30)},
     "cmim": {"p": (0, -30), "m": (0, 30)},
-    "cap": {"p": (0, -30), "m": (0, 30)},
 }
 
 HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
@@ -68,11 +67,6 @@ class Schematic:
     def cmim(self, name, p, m, w, l, reason):
         attributes = f"name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X"
         self._device("cmim", "sg13g2_pr/cap_cmim.sym", attributes, {"p": p, "m": m}, reason)
-
-    def wire_load(self, name, net, value, reason):
-        """Estimated wire capacitance of a net, from its planned length."""
-        attributes = f"name={name} m=1 value={value}"
-        self._device("cap", "capa.sym", attributes, {"p": net, "m": "vss"}, reason)
 
     def text(self):
         return "\n".join(self.lines) + "\n"
