@@ -17,7 +17,7 @@ PWELL_BLOCK = (46, 21)
 DIGISUB = (60, 0)
 
 LU_B_REACH = 20.0  # um
-DISK_POINTS = 256
+DISK_POINTS = 256  # inscribed polygon, so a distance reads at most 1.5 nm high at 20 um
 
 # WIDE-METAL RULES
 # name, layer, GDS layer, wider than, run above, space (um)

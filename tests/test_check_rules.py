@@ -11,7 +11,7 @@ SCRIPT = Path(__file__).parents[1] / "layout" / "check_rules.py"
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
          "Metal5": (67, 0), "TopMetal2": (134, 0)}
-MN = ["Metal2", "Metal3", "Metal4", "Metal5"]
+MIDDLE_METALS = ["Metal2", "Metal3", "Metal4", "Metal5"]
 
 
 def draw(path, boxes, extra_top=False):
@@ -26,9 +26,8 @@ def draw(path, boxes, extra_top=False):
     return path
 
 
-def check(tmp_path, boxes, *options):
-    path = draw(tmp_path / "test.gds", boxes)
-    return run(path, *options)
+def check(tmp_path, boxes):
+    return run(draw(tmp_path / "test.gds", boxes))
 
 
 def run(path, *options):
@@ -37,8 +36,8 @@ def run(path, *options):
     return result.returncode, result.stdout
 
 
-def figure(output, pattern):
-    match = re.search(pattern + r" ([0-9.]+) um", output)
+def figure(output, text):
+    match = re.search(re.escape(text) + r" ([0-9.]+) um", output)
     assert match, output
     return float(match.group(1))
 
@@ -66,6 +65,8 @@ def tie(left, bottom=0.0, contact=True):
     ("Metal1", 0.35, 0.20, 2.0, 0.0, False),
     ("Metal2", 0.35, 0.20, 2.0, 0.0, True),
     ("Metal1", 0.35, 0.23, 2.0, 0.0, True),
+    ("Metal1", 0.35, 0.22, 2.0, 0.0, True),
+    ("Metal1", 0.35, 0.21, 2.0, 0.0, False),
     ("Metal1", 0.29, 0.20, 2.0, 0.0, True),
     ("Metal1", 0.30, 0.20, 2.0, 0.0, True),
     ("Metal1", 0.31, 0.20, 2.0, 0.0, False),
@@ -80,7 +81,7 @@ def test_metal1_wide_space(tmp_path, layer, first, space, length, shift, clean):
     assert ("M1.e violation" in output) != clean
 
 
-@pytest.mark.parametrize("layer", MN)
+@pytest.mark.parametrize("layer", MIDDLE_METALS)
 @pytest.mark.parametrize("first, space, clean", [
     (0.40, 0.23, False), (0.40, 0.25, True), (0.39, 0.23, True), (0.35, 0.20, True)])
 def test_metaln_wide_space(tmp_path, layer, first, space, clean):
@@ -120,7 +121,7 @@ def test_very_wide_space(tmp_path, layer, width, space, length, clean):
 
 
 @pytest.mark.parametrize("width, space, length, clean", [
-    (6, 4, 60, False), (6, 5.1, 60, True), (4, 4, 60, True), (6, 4, 40, True), (6, 4, 50, True)])
+    (6, 4, 60, False), (6, 5.1, 60, True), (6, 5, 60, True), (4, 4, 60, True), (6, 4, 40, True), (6, 4, 50, True)])
 def test_topmetal2_space(tmp_path, width, space, length, clean):
     code, output = check(tmp_path, lines("TopMetal2", width, 2, space, length))
     assert code == (0 if clean else 1), output
@@ -138,13 +139,20 @@ def test_no_wide_line_is_reported(tmp_path):
 def test_tie_in_reach(tmp_path):
     code, output = check(tmp_path, nmos(0) + tie(12))
     assert code == 0, output
-    assert figure(output, "largest distance from N.+ to a substrate tie") == pytest.approx(12.0, abs=0.01)
+    assert figure(output, "largest distance from N+ to a substrate tie") == pytest.approx(12.0, abs=0.01)
+
+
+def test_gate_is_part_of_nplus(tmp_path):
+    boxes = [(ACTIV, 0, 0, 2, 1), (GATPOLY, -0.3, -0.3, 0.5, 1.3)] + tie(12)
+    code, output = check(tmp_path, boxes)
+    assert code == 0, output
+    assert figure(output, "substrate tie") == pytest.approx(12.0, abs=0.01)
 
 
 def test_tie_out_of_reach(tmp_path):
     code, output = check(tmp_path, nmos(0) + tie(27))
     assert code == 1
-    assert figure(output, "largest distance from N.+ to a substrate tie") == pytest.approx(27.0, abs=0.01)
+    assert figure(output, "largest distance from N+ to a substrate tie") == pytest.approx(27.0, abs=0.01)
     assert "LU.b violation" in output
 
 
