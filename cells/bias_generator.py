@@ -29,8 +29,8 @@ R_FIXED_L = "55.1u"
 R_UNIT_L = "1.35u"
 R_W = "2u"
 # Trim switch: 300u/0.45u keeps the four switches' total on-resistance at
-# 0.21% of R_S at slow_cold (limit 0.4%).
-SWITCH = dict(w="300u", l="0.45u", ng=30)
+# 0.21% of R_S at slow_cold (limit 0.4%); 15 fingers of 20u fit beside a segment.
+SWITCH = dict(w="300u", l="0.45u", ng=15)
 
 
 def build():

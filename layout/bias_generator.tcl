@@ -1,0 +1,451 @@
+# Drawn with the kit's device generators, placed at fixed coordinates and wired by hand:
+# device strips on Metal2, horizontal tracks on Metal3, vertical columns on Metal4.
+# Run from the project root: magic -dnull -noconsole -rcfile $KIT/libs.tech/magic/ihp-sg13g2.magicrc layout/bias_generator.tcl
+
+load bias_generator
+units microns
+drc off
+snap internal
+
+set strips {}
+set gates {}
+set tracks {}
+array set columns {}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# DEVICES
+# The generator puts the bounding box corner at the box; the origin offsets below are
+# those of sg13_hv_nmos, sg13_hv_pmos and rppd in this kit. Strips and gate bars follow
+# from the finger pitch L + 0.38 um.
+proc mos {name type w l nf cx cy d s g {gate stub}} {
+    global strips gates
+    set pitch [expr {$l + 0.38}]
+    if {$type eq "nmos"} {
+        set ox [expr {$nf * $pitch / 2 + 0.15}]
+        set oy [expr {$w / 2 + 0.275}]
+    } else {
+        set ox [expr {$nf * $pitch / 2 + 0.77}]
+        set oy [expr {$w / 2 + 0.715}]
+    }
+    box values [expr {$cx - $ox}] [expr {$cy - $oy}] [expr {$cx - $ox}] [expr {$cy - $oy}]
+    magic::gencell sg13g2::sg13_hv_$type $name w $w l $l nf $nf topc 1 botc 0
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+        lappend strips [list [expr {$i % 2 ? $s : $d}] $x [expr {$cy - $w / 2 - 0.065}] [expr {$cy + $w / 2 - 0.125}]]
+    }
+    set top [expr {$cy + $w / 2 + 0.27}]
+    for {set j 0} {$j < $nf} {incr j} {
+        set x [expr {$cx + ($j + 0.5 - $nf / 2.0) * $pitch}]
+        if {$gate eq "stub"} {
+            lappend gates [list $g $x $top ""]
+        } else {
+            # dummy: gate bar strapped to its left strip, both on the dummy's net
+            set left [expr {$x - $pitch / 2}]
+            rect metal2 [expr {$left - 0.1}] [expr {$top - 0.5}] [expr {$left + 0.45}] $top
+        }
+    }
+}
+
+# A strip that a track may land on: a resistor pad or a tie's Metal2 patch
+proc pad {net x y1 y2} {
+    global strips
+    lappend strips [list $net $x $y1 $y2]
+}
+
+# Substrate tie (vss) or n-well tie (vdd), lifted to Metal2 every 10 um
+proc tie {kind x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    if {$kind eq "p"} {
+        sg13g2::hvsubconn_draw
+        set net vss
+    } else {
+        paint hvnsc
+        box grow c 0.07
+        paint hvnsd
+        box values [expr {$x1 - 0.05}] $y1 [expr {$x2 + 0.05}] $y2
+        paint metal1
+        set net vdd
+    }
+    set y [expr {($y1 + $y2) / 2}]
+    for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 1.0} {set x [expr {$x + 10}]} {
+        rect via1 $x [expr {$y - 0.13}] [expr {$x + 0.26}] [expr {$y + 0.13}]
+        rect metal2 [expr {$x - 0.05}] [expr {$y - 0.2}] [expr {$x + 0.85}] [expr {$y + 0.2}]
+        pad $net [expr {$x + 0.65}] [expr {$y - 0.2}] [expr {$y + 0.2}]
+    }
+}
+
+# WIRING
+proc column {net x} {
+    global columns
+    lappend columns($net) $x
+}
+
+# A Metal3 track from x1 to x2, with a via2 on every strip of its own net that it crosses
+# and a via3 on every column of its net. Gates are reached by Metal2 stubs going up.
+proc track {net y x1 x2} {
+    global strips gates tracks columns
+    foreach other $tracks {
+        lassign $other onet oy ox1 ox2
+        if {$onet ne $net && abs($oy - $y) < 0.6 && $ox1 < $x2 + 0.25 && $x1 < $ox2 + 0.25} {
+            error "track $net at $y overlaps track $onet at $oy"
+        }
+    }
+    rect metal3 $x1 [expr {$y - 0.19}] $x2 [expr {$y + 0.19}]
+    foreach strip $strips {
+        lassign $strip snet x sy1 sy2
+        if {$snet eq $net && $x > $x1 && $x < $x2 && $y > $sy1 + 0.15 && $y < $sy2 - 0.15} {
+            via via2 $x $y
+        }
+    }
+    # each gate goes up once, to the first track of its net above its bar
+    set index 0
+    foreach gate $gates {
+        lassign $gate gnet x top used
+        if {$used eq "" && $gnet eq $net && $x > $x1 && $x < $x2 && $y > $top && $y < $top + 12} {
+            rect metal2 [expr {$x - 0.1}] [expr {$top - 0.2}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+            via via2 $x $y
+            lset gates $index 3 used
+        }
+        incr index
+    }
+    if {[info exists columns($net)]} {
+        foreach x $columns($net) {
+            if {$x > $x1 + 0.15 && $x < $x2 - 0.15} {
+                via via3 $x $y
+            }
+        }
+    }
+    lappend tracks [list $net $y $x1 $x2]
+}
+
+# Metal4 columns, each from the lowest to the highest track of its net that it meets
+proc draw_columns {} {
+    global columns tracks
+    set drawn {}
+    foreach net [array names columns] {
+        foreach x $columns($net) {
+            set low {}
+            set high {}
+            foreach track $tracks {
+                lassign $track tnet y x1 x2
+                if {$tnet eq $net && $x > $x1 + 0.15 && $x < $x2 - 0.15} {
+                    if {$low eq "" || $y < $low} {set low $y}
+                    if {$high eq "" || $y > $high} {set high $y}
+                }
+            }
+            if {$low eq "" || $low == $high} {
+                error "column $net at $x meets fewer than two tracks"
+            }
+            foreach other $drawn {
+                lassign $other onet ox olow ohigh
+                if {$onet ne $net && abs($ox - $x) < 0.55 && $olow < $high + 0.5 && $low < $ohigh + 0.5} {
+                    error "column $net at $x overlaps column $onet at $ox"
+                }
+            }
+            rect metal4 [expr {$x - 0.15}] [expr {$low - 0.25}] [expr {$x + 0.15}] [expr {$high + 0.25}]
+            lappend drawn [list $net $x $low $high]
+        }
+    }
+}
+
+set right 392.0
+
+# REFERENCE ROW (NMOS units 120u/7.5u)
+# Dummy, sink copies, M2 units, then M1 and the monitor interleaved finger by finger in
+# common centroid, then the mirror image of the M2 units and copies.
+set unit_pitch [expr {4 * 7.88 + 0.3 + 1.0}]
+set finger_pitch [expr {7.88 + 0.3 + 1.0}]
+set yref 16.595
+set x 4.0
+proc next_unit {} {
+    global x unit_pitch
+    set c [expr {$x + $unit_pitch / 2 - 0.5}]
+    set x [expr {$x + $unit_pitch}]
+    return $c
+}
+proc next_finger {} {
+    global x finger_pitch
+    set c [expr {$x + $finger_pitch / 2 - 0.5}]
+    set x [expr {$x + $finger_pitch}]
+    return $c
+}
+mos xdl nmos 30 7.5 1 [next_finger] $yref vss vss vss tie
+mos xmk1 nmos 30 7.5 4 [next_unit] $yref k1 vss vbn
+mos xmk2 nmos 30 7.5 4 [next_unit] $yref k2 vss vbn
+mos xm2a nmos 30 7.5 4 [next_unit] $yref n2 rs_top vbn
+mos xm2b nmos 30 7.5 4 [next_unit] $yref n2 rs_top vbn
+set core_left $x
+foreach {name d s g} {
+    xmon1 gm_drain vss gm_gate  xm1a vbn vss vbn  xm1b vbn vss vbn  xmon2 gm_drain vss gm_gate
+    xmon3 vss gm_drain gm_gate  xm1c vss vbn vbn  xm1d vss vbn vbn  xmon4 vss gm_drain gm_gate
+} {
+    mos $name nmos 30 7.5 1 [next_finger] $yref $d $s $g
+}
+set core_right $x
+mos xm2c nmos 30 7.5 4 [next_unit] $yref n2 rs_top vbn
+mos xm2d nmos 30 7.5 4 [next_unit] $yref n2 rs_top vbn
+mos xmk3 nmos 30 7.5 4 [next_unit] $yref k3 vss vbn
+mos xmk4 nmos 30 7.5 4 [next_unit] $yref k4 vss vbn
+mos xmnb nmos 30 7.5 4 [next_unit] $yref vbpc vss vbn
+mos xdr nmos 30 7.5 1 [next_finger] $yref vss vss vss tie
+set row_right $x
+
+# R_S ARRAY: fixed part, fifteen units between two dummies, switches above
+set yarray 39.0
+set xarray 32.0
+set xfixed 6.0
+set yfixed [expr {$yarray + 2.6 + 27.79}]
+box values [expr {$xfixed - 1.56}] [expr {$yfixed - 28.54}] [expr {$xfixed - 1.56}] [expr {$yfixed - 28.54}]
+magic::gencell sg13g2::rppd xrf w 2.0 l 55.1 bar 0
+box values [expr {$xarray - 21.4}] [expr {$yarray - 1.665}] [expr {$xarray - 21.4}] [expr {$yarray - 1.665}]
+magic::gencell sg13g2::rppd xru w 2.0 l 1.35 bar 0 nx 17
+pad rs_seg3 $xfixed [expr {$yfixed - 27.975}] [expr {$yfixed - 27.605}]
+pad rs_top $xfixed [expr {$yfixed + 27.605}] [expr {$yfixed + 27.975}]
+
+proc strip_x {k} {
+    global xarray
+    return [expr {$xarray + ($k - 8) * 2.48}]
+}
+set pad_top [expr {$yarray + 0.73}]
+set pad_bottom [expr {$yarray - 1.10}]
+
+# series chain: strips 1 to 8 (bit 3), 9 to 12, 13 and 14, then 15; joints alternate
+# between the bottom and top pads, and a segment's ends are on the top pads
+foreach {a b end} {1 2 b 2 3 t 3 4 b 4 5 t 5 6 b 6 7 t 7 8 b 8 9 t 9 10 b 10 11 t 11 12 b
+                   12 13 t 13 14 b 14 15 t 15 16 b} {
+    set y [expr {$end eq "t" ? $pad_top : $pad_bottom}]
+    rect metal2 [expr {[strip_x $a] - 0.93}] $y [expr {[strip_x $b] + 0.93}] [expr {$y + 0.37}]
+}
+# dummy strips: both pads strapped to the guard ring on Metal1 (strip 16's lower pad
+# also takes the vss end of strip 15)
+foreach {k side} {0 -1 16 1} {
+    set x [strip_x $k]
+    foreach y [list [expr {$yarray + 0.77}] [expr {$yarray - 1.06}]] {
+        if {$side < 0} {
+            rect metal1 [expr {$x - 2.2}] $y [expr {$x + 0.5}] [expr {$y + 0.29}]
+        } else {
+            rect metal1 [expr {$x - 0.5}] $y [expr {$x + 2.2}] [expr {$y + 0.29}]
+        }
+    }
+}
+# vss end of the chain, on the joint of strips 15 and 16
+pad vss [strip_x 16] $pad_bottom [expr {$pad_bottom + 0.37}]
+
+# segment ends up to the channel on Metal2
+set channel [dict create rs_seg3 {1 41.6} rs_seg2 {8 42.4} rs_seg1 {12 43.2} rs_seg0 {14 44.0}]
+dict for {net spec} $channel {
+    lassign $spec k y
+    foreach strip [list $k [expr {$k + 1}]] {
+        if {$net eq "rs_seg3" && $strip == 2} continue
+        set x [strip_x $strip]
+        rect metal2 [expr {$x - 0.15}] [expr {$pad_top + 0.2}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+        pad $net $x [expr {$pad_top + 0.2}] [expr {$y + 0.3}]
+    }
+}
+
+set yswitch 56.495
+set switch_x {17.375 31.125 44.875 58.625}
+foreach bit {3 2 1 0} cx $switch_x top {rs_seg3 rs_seg2 rs_seg1 rs_seg0} bottom {rs_seg2 rs_seg1 rs_seg0 vss} {
+    mos xsw$bit nmos 20 0.45 15 $cx $yswitch $top $bottom trim$bit
+}
+
+# ROW B: NMOS cascodes, start-up and the sink cascode line
+set yb 40.895
+set ybs 36.895
+mos xmc1 nmos 10 1 4 77.06 $yb vbnc vbn vbnc
+mos xmc2 nmos 10 1 4 83.88 $yb vbp n2 vbnc
+mos xms1 nmos 2 1 1 88.48 $ybs vbp vbn startup
+mos xms2 nmos 10 1 2 91.85 $yb startup vss vbn
+mos xmnw nmos 2 4 1 96.72 $ybs vbns vss vbns
+set sink_x {103.06 109.88 116.70 123.52}
+foreach index {1 2 3 4} cx $sink_x line {isnk_in isnk_sum isnk_casc isnk_ab} {
+    mos xmkc$index nmos 10 1 4 $cx $yb $line k$index vbns
+}
+
+# PMOS BAND: mirror units over their cascodes, the start-up pull-up on top
+set source_x {}
+for {set i 0} {$i < 7} {incr i} {
+    lappend source_x [expr {88.59 + $i * 18.82}]
+}
+lassign $source_x xq1 xq2 xpw xp1 xp2 xq3 xq4
+set y1 58.995
+set y2 72.495
+mos xdpl pmos 10 4 1 76.34 $y2 vdd vdd vdd tie
+foreach name {xmq1 xmq2 xmpw xmp1 xmp2 xmq3 xmq4} cx $source_x node {q1 q2 pw p1 p2 q3 q4} {
+    mos $name pmos 10 4 4 $cx $y2 $node vdd vbp
+}
+mos xmpb pmos 8 4 1 214.17 [expr {$y2 - 1.0}] vbpc vdd vbpc
+mos xdpr pmos 10 4 1 220.85 $y2 vdd vdd vdd tie
+foreach name {xmqc1 xmqc2 xmpcw xmpc1 xmpc2 xmqc3 xmqc4} cx $source_x node {q1 q2 pw p1 p2 q3 q4} \
+        drain {isrc_in isrc_sum vbns vbnc vbp isrc_casc isrc_ab} {
+    mos $name pmos 10 1 4 $cx $y1 $drain $node vbpc
+}
+mos xms3 pmos 0.5 150 1 150.0 82.045 vdd startup vss
+foreach x {-75.19 75.19} dir {-1 1} {
+    set strip [expr {150.0 + $x}]
+    rect metal2 [expr {$dir < 0 ? $strip - 0.4 : $strip - 0.1}] 81.73 [expr {$dir < 0 ? $strip + 0.1 : $strip + 0.4}] 82.17
+}
+rect nwell 67.0 51.7 230.0 85.7
+
+# TIES
+tie p 2.0 0.0 $right 0.4
+tie p 2.0 34.4 $right 34.8
+tie p 10.0 45.0 65.0 45.4
+tie p 10.0 71.0 65.0 71.4
+tie p 66.0 50.3 $right 50.7
+foreach y {52.5 66.0 80.3 84.3} {
+    tie n 68.5 $y 229.0 [expr {$y + 0.4}]
+}
+
+# COLUMNS
+column vss 64.0
+column vss 95.0
+column vss 226.0
+column vss 300.0
+column vdd 73.0
+column vdd 224.0
+column vbn 66.5
+column n2 67.3
+column vbnc 68.1
+column vbp 68.9
+column vbpc 69.7
+column vbpc 217.2
+column startup 93.6
+column vbns 98.2
+column rs_top 9.0
+column rs_seg3 12.5
+column rs_seg2 33.2
+column rs_seg1 43.2
+column rs_seg0 48.1
+foreach index {1 2 3 4} x $sink_x {
+    column k$index $x
+}
+foreach node {q1 q2 pw p1 p2 q3 q4} x $source_x {
+    column $node [expr {$x + 0.6}]
+}
+
+# TRACKS: reference row
+track vss 0.2 0.0 $right
+track vss 2.4 2.0 $right
+track rs_top 3.6 8.5 290.0
+track n2 4.8 40.0 [expr {$row_right - 100}]
+track vbn 6.0 0.0 $row_right
+track gm_drain 7.2 0.0 $core_right
+track k1 8.4 4.0 104.0
+track k2 9.6 4.0 110.5
+track k3 10.8 116.0 [expr {$row_right - 60}]
+track k4 12.0 123.0 [expr {$row_right - 30}]
+track vbpc 13.2 69.0 $row_right
+track vbn 32.6 4.0 $row_right
+track gm_gate 33.4 0.0 $core_right
+track vss 34.6 2.0 $right
+
+# TRACKS: R_S array and switches
+track rs_seg3 41.6 5.5 15.2
+track rs_seg2 42.4 31.6 35.0
+track rs_seg1 43.2 41.6 44.9
+track rs_seg0 44.0 46.5 49.9
+track vss [expr {$pad_bottom + 0.185}] 50.5 65.0
+track vss 45.2 10.0 65.0
+foreach y {48.0 58.8} {
+    track rs_seg3 $y 10.8 24.0
+    track rs_seg2 [expr {$y + 1.2}] 10.8 37.8
+    track rs_seg1 [expr {$y + 2.4}] 24.4 51.6
+    track rs_seg0 [expr {$y + 3.6}] 38.2 65.3
+    track vss [expr {$y + 4.8}] 52.0 65.5
+}
+foreach bit {3 2 1 0} y {67.5 68.3 69.1 69.9} {
+    track trim$bit $y 0.0 65.5
+}
+track vss 71.2 10.0 65.0
+track rs_top [expr {$yfixed + 27.79}] 5.0 9.6
+
+# TRACKS: row B
+track vbn 36.3 66.0 89.5
+track vss 36.3 90.6 99.3
+track vbp 37.3 68.5 88.9
+track vbns 37.3 94.0 98.7
+track startup 38.3 90.0 94.0
+track vbnc 39.1 67.6 80.0
+track n2 39.9 66.8 86.8
+foreach y {40.7 41.5 42.3 43.1} line {isnk_in isnk_sum isnk_casc isnk_ab} cx $sink_x {
+    track $line $y [expr {$cx - 3.0}] $right
+}
+foreach index {1 2 3 4} cx $sink_x {
+    track k$index 44.7 [expr {$cx - 1.6}] [expr {$cx + 1.6}]
+}
+track vbnc 46.9 67.6 86.5
+track startup 47.7 87.0 94.0
+track vbn 48.5 66.0 93.0
+track vbns 49.3 95.0 126.5
+track vss 50.5 66.0 $right
+
+# TRACKS: PMOS band
+track vdd 52.7 67.0 229.0
+foreach node {q1 q2 pw p1 p2 q3 q4} x $source_x {
+    track $node 54.5 [expr {$x - 1.6}] [expr {$x + 1.6}]
+}
+track vbnc 55.7 67.6 [expr {$xp1 + 3.0}]
+track vbp 56.9 68.5 [expr {$xp2 + 3.0}]
+track vbns 58.1 97.7 [expr {$xpw + 3.0}]
+foreach y {59.3 60.5 61.7 62.9} line {isrc_in isrc_sum isrc_casc isrc_ab} x [list $xq1 $xq2 $xq3 $xq4] {
+    track $line $y [expr {$x - 3.0}] $right
+}
+track vbpc 65.0 69.2 217.8
+track vdd 66.2 67.0 229.0
+track vdd 68.0 67.0 229.0
+track vbpc 70.0 211.5 217.8
+foreach node {q1 q2 pw p1 p2 q3 q4} x $source_x {
+    track $node 76.8 [expr {$x - 9.0}] [expr {$x + 9.0}]
+}
+track vbp 78.5 68.5 212.0
+track vbpc 79.3 213.0 217.8
+track vdd 80.5 67.0 229.0
+track vdd 81.95 72.5 75.5
+track startup 81.95 93.0 226.0
+track vss 83.3 148.0 227.0
+track vdd 84.5 67.0 $right
+
+draw_columns
+
+# PORTS
+set index 0
+foreach {net layer x1 y1 x2 y2} [list \
+        vdd metal3 [expr {$right - 1}] 84.31 $right 84.69 \
+        vss metal3 0.0 0.01 1.0 0.39 \
+        trim3 metal3 0.0 67.31 1.0 67.69 \
+        trim2 metal3 0.0 68.11 1.0 68.49 \
+        trim1 metal3 0.0 68.91 1.0 69.29 \
+        trim0 metal3 0.0 69.71 1.0 70.09 \
+        vbn metal3 0.0 5.81 1.0 6.19 \
+        gm_gate metal3 0.0 33.21 1.0 33.59 \
+        gm_drain metal3 0.0 7.01 1.0 7.39 \
+        isnk_in metal3 [expr {$right - 1}] 40.51 $right 40.89 \
+        isrc_in metal3 [expr {$right - 1}] 59.11 $right 59.49 \
+        isnk_sum metal3 [expr {$right - 1}] 41.31 $right 41.69 \
+        isrc_sum metal3 [expr {$right - 1}] 60.31 $right 60.69 \
+        isnk_casc metal3 [expr {$right - 1}] 42.11 $right 42.49 \
+        isrc_casc metal3 [expr {$right - 1}] 61.51 $right 61.89 \
+        isnk_ab metal3 [expr {$right - 1}] 42.91 $right 43.29 \
+        isrc_ab metal3 [expr {$right - 1}] 62.71 $right 63.09] {
+    incr index
+    box values $x1 $y1 $x2 $y2
+    label $net c $layer
+    port make $index
+}
+
+select top cell
+drc check
+drc catchup
+puts "magic drc count: [drc list count total]"
+file mkdir build/gds
+gds write build/gds/bias_generator.gds
+quit -noprompt
