@@ -15,6 +15,8 @@ TESTER_STEP = 0.010                  # V, gate offset either side of vbn
 SPREAD_VDD = (3.0, 3.3, 3.6)
 SPREAD_TEMP = (-40, 27, 105)
 CELL = "bias_generator"
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCHEMATIC = os.path.join(ROOT, "build", "netlist", f"{CELL}.spice")    # gives M1's size
 TIMEOUT = 600
 
 
@@ -42,7 +44,10 @@ def set_code(code):
 
 
 def deck(header, cells, ports, m1_probe):
-    """The tester's 16 x 2 monitor points, then M1's gm everywhere (tester points only if m1_probe is None)."""
+    """The tester's 16 x 2 monitor points, then M1's gm everywhere (tester points only if m1_probe is None).
+
+    m1_probe is an ngspice expression, the sum of the gm of every finger device of M1.
+    """
     nets = " ".join(ports)
     lines = [
         f"* trim bench for {CELL}",
@@ -179,9 +184,11 @@ def main():
     try:
         with open(cells) as handle:
             text = handle.read()
+        with open(SCHEMATIC) as handle:
+            schematic = handle.read()
         ports, _ = netlist.subckt_body(text, CELL)
-        m1 = netlist.find_reference(text, CELL)
-        probe = netlist.gm_probe("xbias", m1)
+        m1 = netlist.check_reference(text, schematic, CELL)
+        probe = netlist.gm_sum("xbias", m1)
         tester, m1_gm = parse(run_ngspice(folder, deck(header, cells, ports, probe)))
         result = trim_from(folder, tester)
     except (OSError, netlist.NetlistError, BenchError, trim.TrimFileError) as error:

@@ -1,6 +1,8 @@
+from pathlib import Path
+
 import pytest
 
-from kerbuf import trim_bench
+from kerbuf import netlist, trim_bench
 
 
 def m1_table(code_gm):
@@ -53,3 +55,41 @@ def test_parse_short_output_fails():
 def test_parse_garbled_line_fails():
     with pytest.raises(trim_bench.BenchError, match="unparsed"):
         trim_bench.parse(ngspice_lines() + "\nm1 3 27 3.3 lots")
+
+
+CASES = Path(__file__).parent / "cases"
+PORTS = ["vdd", "vss", "trim3", "trim2", "trim1", "trim0", "vbn", "gm_gate", "gm_drain"]
+
+
+def test_deck_sums_the_fingers_in_one_let():
+    found = netlist.find_reference((CASES / "bias_extracted.spice").read_text())
+    text = trim_bench.deck("header.spice", "cells.spice", PORTS, netlist.gm_sum("xbias", found))
+    lets = [line for line in text.splitlines() if line.startswith("let gm1")]
+    assert len(lets) == 16 * 9
+    assert set(lets) == {
+        "let gm1 = @n.xbias.x2.nsg13_hv_nmos[gm] + @n.xbias.x3.nsg13_hv_nmos[gm]"
+        " + @n.xbias.x6.nsg13_hv_nmos[gm] + @n.xbias.x7.nsg13_hv_nmos[gm]"
+    }
+
+
+def run_main(monkeypatch, tmp_path, cells, schematic):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / cells))
+    monkeypatch.setattr(trim_bench, "SCHEMATIC", str(CASES / schematic))
+
+    def no_simulation(*args, **kwargs):
+        raise AssertionError("ngspice was started")
+
+    monkeypatch.setattr(trim_bench, "run_ngspice", no_simulation)
+    return trim_bench.main()
+
+
+def test_stray_device_stops_the_bench(monkeypatch, tmp_path, capsys):
+    assert run_main(monkeypatch, tmp_path, "bias_extracted_stray.spice", "bias_schematic.spice") == 1
+    assert "total width of 42u" in capsys.readouterr().err
+
+
+def test_missing_schematic_stops_the_bench(monkeypatch, tmp_path, capsys):
+    assert run_main(monkeypatch, tmp_path, "bias_extracted.spice", "no_such_netlist.spice") == 1
+    assert "no_such_netlist.spice" in capsys.readouterr().err
