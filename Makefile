@@ -6,7 +6,7 @@ PYTHON ?= python3
 XSCHEM := PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists check test signoff clean
+.PHONY: all netlists check test signoff crossings clean
 
 all: netlists
 
@@ -35,6 +35,13 @@ signoff: netlists
 	    signoff run $$config -v || exit 1; \
 	    cat build/signoff/$$name/spec/table.md || exit 1; \
 	done
+
+# outside CI: block benches and three amplifier benches at the six crossing corners, at most
+# JOBS runs at once (up to 4)
+JOBS ?= 4
+
+crossings: netlists
+	$(PYTHON) -m kerbuf.crossings run --jobs $(JOBS)
 
 clean:
 	rm -rf build
