@@ -6,11 +6,27 @@ PYTHON ?= python3
 XSCHEM := PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists check test signoff crossings clean
+.PHONY: all netlists layout rules check test signoff crossings clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
+
+layout: build/gds/bias_generator.gds
+
+# Magic stops at the first Tcl error without writing the GDS, so an old one is removed first
+build/gds/%.gds: layout/%.tcl layout/add_extblock.py
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc $< </dev/null > build/gds/$*.log 2>&1
+	@test -f $@ || { echo "magic wrote no $@; see build/gds/$*.log"; tail -5 build/gds/$*.log; exit 1; }
+	$(PYTHON) layout/add_extblock.py $@
+
+rules: layout
+	$(PYTHON) layout/check_rules.py build/gds/bias_generator.gds
+
+doc/bias_generator_layout.png: build/gds/bias_generator.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $< $@
 
 # xschem can exit 0 without writing a netlist, so the result is checked
 build/netlist/%.spice: cells/%.sch
@@ -24,12 +40,12 @@ test:
 # every configuration in signoff/, the included limits files aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: netlists test
+check: netlists layout test rules
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    signoff run $$config -v || exit 1; \
