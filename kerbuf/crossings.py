@@ -24,6 +24,7 @@ SUPPLY = re.compile(r"^\.param\s+(supply|vdd)\s*=\s*\S+\s*$", re.MULTILINE | re.
 IREF = re.compile(r"^\.param\s+iref\s*=\s*\S+\s*$", re.MULTILINE | re.IGNORECASE)
 CELL_INCLUDE = re.compile(r"^\.include\s+\S*build/netlist/\w+\.spice\s*$", re.MULTILINE | re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w()#.]*)\s*=\s*(\S+)\s*$")
+FIGURE_START = re.compile(r"^[A-Za-z_][\w()#.]*\s*=")
 NETLISTS = re.compile(r"^Not a sign-off\. (.+?); runs in ", re.MULTILINE)
 TROUBLE = re.compile(r"\berror\b|failed|not available|timestep too small", re.IGNORECASE)
 
@@ -144,6 +145,22 @@ def trimmed_names(found):
     return result
 
 
+def unparsed(text):
+    """Lines of a command's log that look like 'name = value' but give no finite number."""
+    bad = []
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match and not FIGURE_START.match(line):
+            continue
+        try:
+            if match and math.isfinite(float(match.group(2))):
+                continue
+        except ValueError:
+            pass
+        bad.append(line.strip())
+    return bad
+
+
 def trouble(text):
     return [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
 
@@ -227,9 +244,11 @@ def judge(bench, corner, returncode, output, folder, rows):
     """Figures, row verdicts and the reason for failure (None if the run gave its figures)."""
     found, verdicts, failure = [], {}, None
     log = os.path.join(folder, "spec", bench, corner, "command.log")
+    garbled = []
     if os.path.exists(log):
         with open(log) as handle:
-            found = trimmed_names(figures(handle.read()))
+            text = handle.read()
+        found, garbled = trimmed_names(figures(text)), unparsed(text)
     said = [line.strip() for line in output.splitlines() if line.strip()]
     summary = next((line.partition(": ")[2] for line in said if line.startswith(f"{bench} {corner}:")), "")
 
@@ -248,6 +267,9 @@ def judge(bench, corner, returncode, output, folder, rows):
             if not entry.get("Status", "").startswith(("met", "missed")):
                 failure = failure or f"row {row['name']} {entry.get('Status', 'has no status')}"
 
+    # Fail the run on a figure that is no number, because the results table reads every value as one.
+    if failure is None and garbled:
+        failure = f"unparsed line in {log}: {garbled[0]}"
     missed = any(status.startswith("missed") for _, status in verdicts.values())
     if failure is None and returncode != 0 and not (returncode == 1 and missed):
         failure = f"signoff sim exited with {returncode}: {summary or (said[-1] if said else 'no output')}"
