@@ -1,0 +1,33 @@
+input_stage block bench at fast_wcs_hot
+.include /run/header.spice
+.include /run/cells.spice
+
+* xschem netlist of cells/input_stage.sch
+
+* CORNER
+.param iref=7.25e-06
+.options method=gear reltol=1e-4
+
+* SUPPLY AND BIAS LINES
+Vsup vdd 0 {vdd}
+Vline line 0 {vdd}
+Isnk isnk_in 0 {iref}
+Isrc line isrc_in {iref}
+Vcm cm 0 {vdd/2}
+Vid inp cm dc 0.5m ac 1
+Vinn inn cm 0
+Vdnp dn_p 0 {vdd-0.4}
+Vdnn dn_n 0 {vdd-0.4}
+Vdpp dp_p 0 0.4
+Vdpn dp_n 0 0.4
+
+X1 vdd 0 inp inn isnk_in isrc_in dn_p dn_n dp_p dp_n input_stage
+
+.control
+set num_threads=1
+op
+let vref_v = v(isrc_in)
+let i_vdd_ua = -i(Vsup)*1e6
+print vref_v i_vdd_ua
+.endc
+.end
