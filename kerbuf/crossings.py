@@ -280,7 +280,9 @@ def judge(bench, corner, returncode, output, folder, rows):
 
 def run_one(bench, corner, rows):
     folder = os.path.join(OUT, bench, corner)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--samples", "0", "--out", folder]
+    # the block decks probe devices by their schematic names
+    view = [] if bench in AMPLIFIER_BENCHES else ["--schematic"]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--samples", "0", *view, "--out", folder]
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=RUN_TIMEOUT)
     except subprocess.TimeoutExpired:
