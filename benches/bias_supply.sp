@@ -1,12 +1,14 @@
 * bias_generator supply_sweep alone: reference current from 3.0 to 3.6 V through the gm monitor
 
-* SUPPLY AND TRIM CODE 8
+* SUPPLY
 vsupply vdd 0 {vdd}
 vground vss 0 0
-vtrim3 trim3 0 {vdd}
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+* TRIM CODE: 8, the untrimmed centre
+.param code=8
+etrim3 trim3 0 vdd 0 {floor(code/8)}
+etrim2 trim2 0 vdd 0 {floor(code/4)-2*floor(code/8)}
+etrim1 trim1 0 vdd 0 {floor(code/2)-2*floor(code/4)}
+etrim0 trim0 0 vdd 0 {code-2*floor(code/2)}
 
 * MONITOR: gate tied to vbn, drain held at vbn, current read in vmonitor
 vtie gm_gate vbn 0
