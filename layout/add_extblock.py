@@ -1,7 +1,4 @@
-"""Add the EXTBlock layer (111/0) over every rppd body that Magic wrote without it.
-
-Run: python3 layout/add_extblock.py build/gds/bias_generator.gds
-"""
+"""Add the EXTBlock layer (111/0) over every rppd body that Magic wrote without it."""
 
 import sys
 

@@ -1,7 +1,3 @@
-# Drawn with the kit's device generators, placed at fixed coordinates and wired by hand:
-# device strips on Metal2, horizontal tracks on Metal3, vertical columns on Metal4.
-# Run from the project root: magic -dnull -noconsole -rcfile $KIT/libs.tech/magic/ihp-sg13g2.magicrc layout/bias_generator.tcl
-
 load bias_generator
 units microns
 drc off
@@ -271,21 +267,32 @@ foreach index {1 2 3 4} cx $sink_x line {isnk_in isnk_sum isnk_casc isnk_ab} {
 }
 
 # PMOS BAND: mirror units over their cascodes, the start-up pull-up on top
-set source_x {}
-for {set i 0} {$i < 7} {incr i} {
-    lappend source_x [expr {88.59 + $i * 18.82}]
-}
-lassign $source_x xq1 xq2 xpw xp1 xp2 xq3 xq4
+# MP1 and MP2 are interdigitated finger by finger (A B A B B A B A) at the centre of
+# the row, with the copies as whole units on both sides.
+set unit_x {88.59 107.41 126.23 190.49 209.31}
+lassign $unit_x xq1 xq2 xpw xq3 xq4
+set xpc1 154.8
+set xpc2 161.9
 set y1 58.995
 set y2 72.495
 mos xdpl pmos 10 4 1 76.34 $y2 vdd vdd vdd tie
-foreach name {xmq1 xmq2 xmpw xmp1 xmp2 xmq3 xmq4} cx $source_x node {q1 q2 pw p1 p2 q3 q4} {
+foreach name {xmq1 xmq2 xmpw xmq3 xmq4} cx $unit_x node {q1 q2 pw q3 q4} {
     mos $name pmos 10 4 4 $cx $y2 $node vdd vbp
 }
-mos xmpb pmos 8 4 1 214.17 [expr {$y2 - 1.0}] vbpc vdd vbpc
-mos xdpr pmos 10 4 1 220.85 $y2 vdd vdd vdd tie
-foreach name {xmqc1 xmqc2 xmpcw xmpc1 xmpc2 xmqc3 xmqc4} cx $source_x node {q1 q2 pw p1 p2 q3 q4} \
-        drain {isrc_in isrc_sum vbns vbnc vbp isrc_casc isrc_ab} {
+set mirror_left 136.0
+set mirror_right 180.6
+foreach k {0 1 2 3 4 5 6 7} node {p1 p2 p1 p2 p2 p1 p2 p1} {
+    set cx [expr {138.48 + $k * 5.68}]
+    if {$k < 4} {
+        mos xmp$k pmos 10 4 1 $cx $y2 $node vdd vbp
+    } else {
+        mos xmp$k pmos 10 4 1 $cx $y2 vdd $node vbp
+    }
+}
+mos xmpb pmos 8 4 1 221.56 [expr {$y2 - 1.0}] vbpc vdd vbpc
+mos xdpr pmos 10 4 1 227.24 $y2 vdd vdd vdd tie
+foreach name {xmqc1 xmqc2 xmpcw xmpc1 xmpc2 xmqc3 xmqc4} cx [list $xq1 $xq2 $xpw $xpc1 $xpc2 $xq3 $xq4] \
+        node {q1 q2 pw p1 p2 q3 q4} drain {isrc_in isrc_sum vbns vbnc vbp isrc_casc isrc_ab} {
     mos $name pmos 10 1 4 $cx $y1 $drain $node vbpc
 }
 mos xms3 pmos 0.5 150 1 150.0 82.045 vdd startup vss
@@ -293,7 +300,7 @@ foreach x {-75.19 75.19} dir {-1 1} {
     set strip [expr {150.0 + $x}]
     rect metal2 [expr {$dir < 0 ? $strip - 0.4 : $strip - 0.1}] 81.73 [expr {$dir < 0 ? $strip + 0.1 : $strip + 0.4}] 82.17
 }
-rect nwell 67.0 51.7 230.0 85.7
+rect nwell 67.0 51.7 237.0 85.7
 
 # TIES
 tie p 2.0 0.0 $right 0.4
@@ -302,22 +309,22 @@ tie p 10.0 45.0 65.0 45.4
 tie p 10.0 71.0 65.0 71.4
 tie p 66.0 50.3 $right 50.7
 foreach y {52.5 66.0 80.3 84.3} {
-    tie n 68.5 $y 229.0 [expr {$y + 0.4}]
+    tie n 68.5 $y 236.0 [expr {$y + 0.4}]
 }
 
 # COLUMNS
 column vss 64.0
 column vss 95.0
-column vss 226.0
+column vss 234.0
 column vss 300.0
 column vdd 73.0
-column vdd 224.0
+column vdd 232.5
 column vbn 66.5
 column n2 67.3
 column vbnc 68.1
 column vbp 68.9
 column vbpc 69.7
-column vbpc 217.2
+column vbpc 225.0
 column startup 93.6
 column vbns 98.2
 column rs_top 9.0
@@ -328,7 +335,7 @@ column rs_seg0 48.1
 foreach index {1 2 3 4} x $sink_x {
     column k$index $x
 }
-foreach node {q1 q2 pw p1 p2 q3 q4} x $source_x {
+foreach node {q1 q2 pw p1 p2 q3 q4} x [list $xq1 $xq2 $xpw $xpc1 $xpc2 $xq3 $xq4] {
     column $node [expr {$x + 0.6}]
 }
 
@@ -389,29 +396,31 @@ track vbns 49.3 95.0 126.5
 track vss 50.5 66.0 $right
 
 # TRACKS: PMOS band
-track vdd 52.7 67.0 229.0
-foreach node {q1 q2 pw p1 p2 q3 q4} x $source_x {
+track vdd 52.7 67.0 236.0
+foreach node {q1 q2 pw p1 p2 q3 q4} x [list $xq1 $xq2 $xpw $xpc1 $xpc2 $xq3 $xq4] {
     track $node 54.5 [expr {$x - 1.6}] [expr {$x + 1.6}]
 }
-track vbnc 55.7 67.6 [expr {$xp1 + 3.0}]
-track vbp 56.9 68.5 [expr {$xp2 + 3.0}]
+track vbnc 55.7 67.6 [expr {$xpc1 + 3.0}]
+track vbp 56.9 68.5 [expr {$xpc2 + 3.0}]
 track vbns 58.1 97.7 [expr {$xpw + 3.0}]
 foreach y {59.3 60.5 61.7 62.9} line {isrc_in isrc_sum isrc_casc isrc_ab} x [list $xq1 $xq2 $xq3 $xq4] {
     track $line $y [expr {$x - 3.0}] $right
 }
-track vbpc 65.0 69.2 217.8
-track vdd 66.2 67.0 229.0
-track vdd 68.0 67.0 229.0
-track vbpc 70.0 211.5 217.8
-foreach node {q1 q2 pw p1 p2 q3 q4} x $source_x {
+track vbpc 65.0 69.2 225.6
+track vdd 66.2 67.0 236.0
+track vdd 68.0 67.0 236.0
+track vbpc 70.0 219.0 225.6
+foreach node {q1 q2 pw q3 q4} x $unit_x {
     track $node 76.8 [expr {$x - 9.0}] [expr {$x + 9.0}]
 }
-track vbp 78.5 68.5 212.0
-track vbpc 79.3 213.0 217.8
-track vdd 80.5 67.0 229.0
+track p1 76.8 $mirror_left $mirror_right
+track p2 75.6 $mirror_left $mirror_right
+track vbp 78.5 68.5 217.0
+track vbpc 79.3 221.0 225.6
+track vdd 80.5 67.0 236.0
 track vdd 81.95 72.5 75.5
 track startup 81.95 93.0 226.0
-track vss 83.3 148.0 227.0
+track vss 83.3 148.0 234.6
 track vdd 84.5 67.0 $right
 
 draw_columns

@@ -1,7 +1,4 @@
-"""Draw a layout as a PNG with the kit's layer colours.
-
-Run: $PYTHON_EXE layout/plot_layout.py build/gds/bias_generator.gds doc/bias_generator_layout.png
-"""
+"""Draw a layout as a PNG with the kit's layer colours."""
 
 import os
 import sys
@@ -10,7 +7,7 @@ import klayout.lay as lay
 
 LAYER_PROPERTIES = os.path.join(
     os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-WIDTH, HEIGHT = 1600, 520
+WIDTH, HEIGHT = 1600, 440
 
 
 def plot(gds, png):
@@ -23,7 +20,7 @@ def plot(gds, png):
     view.load_layer_props(LAYER_PROPERTIES)
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
+    view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
     view.save_image(png, WIDTH, HEIGHT)
