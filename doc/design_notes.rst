@@ -1,10 +1,13 @@
 Design notes
 ============
 
-Every figure below is from the schematic (no layout exists yet) and names the run that
-made it. "Block bench" is the plain deck of that block in benches/blocks, run with ngspice
-from that folder with the kit's .spiceinit copied there; "signoff sim" is ``signoff sim signoff/kerbuf.toml BENCH --corner C``
-on the whole amplifier.
+Every figure below names the run that made it and says whether the bias generator in it
+was the schematic or the extracted layout; the input and output stages are always
+schematics. "Block bench" is the plain deck of that block in benches/blocks, run with
+ngspice from that folder with the kit's .spiceinit copied there; "signoff sim" is
+``signoff sim signoff/kerbuf.toml BENCH --corner C`` on the whole amplifier. Since the
+layout landed, signoff sim simulates the extracted bias generator unless ``--schematic``
+is given.
 
 Bias generator
 --------------
@@ -28,10 +31,39 @@ Trim span and step (R2)
   step 2.83% at fast_cold. The design target of R2 is set at tt. The step of 2.83% at
   fast_cold leaves a residual of at most 1.42% there.
 - Switch on-resistance, all four on: 0.21% of R_S at slow_cold (limit 0.4%), 0.26% at tt.
-  Bias_generator block bench.
+  Bias_generator block bench. The switches are drawn as 15 fingers of 20 um (300u/0.45u as
+  before), so that each fits beside its segment.
 - With 15 equal units, a span of at least 1.40 and a largest step of at most 2.8% leave
   the unit between 2.67% and 2.80% of the fixed part. The window is narrow because the
   largest step is at code 15, where R_S is smallest.
+
+Reference unit and trimmed mismatch (RV3)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim nulls the monitor, while the amplifier is biased from M1, so the monitor to M1
+gm mismatch goes straight into the trimmed gm. With 100 um2 units it was 0.85% sigma over
+10 samples, against 0.4% budgeted. The unit was grown at constant W/L, so Iref and the
+inversion coefficient stay where they were. Runs: ``signoff sim signoff/kerbuf.toml trim
+--corner tt --samples 10``, schematic.
+
+=================  ==================  ======================  ===================
+unit               monitor to M1 gm    trimmed gm error,       trimmed gm error,
+                   mismatch, sigma     worst of 10             sigma
+=================  ==================  ======================  ===================
+40u/2.5u, 100 um2  0.85%               2.03%                   0.61%
+80u/5u, 400 um2    0.42%               1.55%                   0.47%
+120u/7.5u, 900 um2 0.28%               1.42%                   0.35%
+=================  ==================  ======================  ===================
+
+- We kept 120u/7.5u. The rest of the worst error is the quantisation residual (up to
+  1.1% between codes 8 and 9), which only more trim bits would shrink.
+- On the extracted bias generator the same run gives a worst of 1.20% and a sigma of
+  0.46%. Magic extracts one device per finger, and each finger draws its own mismatch, so
+  these are other samples of the same spread.
+- At code 8 and tt, M1's gm moved from 100.03 to 99.50 uS. The span stays 1.407 and the
+  largest step 2.71% (trim bench at tt, schematic). The larger gate area on vbn slows the
+  start-up to 3.52 us at slow_cold and 3.30 us at slow_hot after a 1 us ramp (signoff sim
+  startup_fast, schematic), against 20 us.
 
 Junction areas
 ~~~~~~~~~~~~~~
@@ -64,6 +96,46 @@ total                              13.47
 The summing sources give more than the architecture's budget (6.4 nV/rtHz at tt). The
 input_noise row is still met: 13.47 at tt and 16.17 at slow_hot, the worst corner, against
 18 (signoff sim noise at each corner).
+
+Layout of the bias generator
+----------------------------
+
+.. image:: bias_generator_layout.png
+
+layout/bias_generator.tcl places the kit's Magic device generators at fixed coordinates
+and wires them by hand. ``make layout`` writes build/gds/bias_generator.gds and adds the
+EXTBlock layer over each rppd (layout/add_extblock.py). The picture is drawn from that GDS
+by layout/plot_layout.py.
+
+Floorplan (392 um by 98.5 um, 38,626 um2):
+
+- Bottom: the NMOS reference row, every 120u/7.5u unit as fingers of 30 um. From the left:
+  a dummy, MK1, MK2, M2A, M2B, then M1 and the monitor interleaved finger by finger as
+  MON M1 M1 MON MON M1 M1 MON, then M2C, M2D, MK3, MK4, MNB and a dummy. The M2 units and
+  the sink copies sit symmetrically around the common-centroid core.
+- Left, above the row: R_S. The fixed 55.1 um strip stands beside one row of 17 equal
+  2 um strips (a dummy, the fifteen units of bits 3 to 0, a dummy). The four switches
+  sit above their segments in the same order, and the trim and monitor pins leave on the
+  left edge.
+- Middle: the NMOS cascodes, the start-up devices MS1 and MS2, and MNW.
+- Top, in one n-well: the PMOS mirror row with a dummy at each end, MP1 and MP2
+  interdigitated finger by finger as A B A B B A B A at its centre, the copies as whole
+  units on both sides, and the cascode row under it with each cascode below its mirror
+  device. MS3 runs along the top. The current lines leave on the right edge.
+- Wiring: every source and drain strip is the generator's Metal2; Metal3 tracks run
+  across the rows and drop a via on each strip of their own net; each gate bar goes up on
+  a Metal2 stub to its net's track above the row; Metal4 columns join the tracks of one
+  net between rows. The script stops when two tracks or two columns of different nets
+  would touch.
+- Ties: a substrate tie row under and over every NMOS row and an n-well tie row under and
+  over every PMOS row, each lifted to a Metal3 line on vss or vdd. Our rule script
+  (``make rules``) gives a largest distance of 16.93 um from N+ to a substrate tie
+  (LU.b, 20 um) and no wide line on Metal3 to TopMetal2.
+
+``signoff run signoff/kerbuf_bias.toml`` gives zero DRC errors, an LVS match, and
+bias_reference_supply met at every corner on the extracted netlist (212 devices, 2.52 pF
+of wiring capacitance). The extracted cell holds one device per finger, and each draws
+its own mismatch.
 
 Failures met while building
 ---------------------------
@@ -164,6 +236,39 @@ Output stage
     ideal stand-in for the input stage that is used only in that bench, gives an output
     quiescent current of 450 uA, an output gm of 8.89 mS, 101 dB of gain, 7.1 MHz and
     75 deg.
+
+Metal2 spacing errors in joined gates
+    On a test cell, the generator's ``conn_gates 1`` put its gate bar 0.15 um from the
+    Metal2 of the source and drain strips (M2.b in the kit's deck). Fix: the gates are
+    left apart and each gate bar goes up on its own Metal2 stub.
+
+Metal2 area of MS3
+    MS3 is 0.5 um wide, so its source and drain strips have 0.088 um2 of Metal2 against
+    0.144 um2 (M2.d, on the same test cell). Fix: a Metal2 patch on the outer side of each
+    strip.
+
+Ports shorted to the substrate net
+    The first extraction shorted vdd, vss, vbn and isrc_in together. Cause: a gate stub
+    went up to every track of its net above it, so the gates of the middle row reached
+    tracks in the PMOS band. Found by tracing Metal1 to Metal4 connectivity with the
+    klayout module, one Metal2 shape that touched two Metal3 nets at a time. Fix: each gate
+    goes up once, to the first track of its net above its bar, at most 12 um away.
+
+EXTBlock space
+    The kit's deck reported 16 EXTB.b errors: the EXTBlock of neighbouring strips, each
+    grown 0.18 um, left 0.12 um against 0.31 um. Fix: the EXTBlock step closes gaps below
+    0.32 um, so the strips of one array share one EXTBlock.
+
+Trim strip reached vss only through the substrate
+    LVS refused strip 15, whose vss end went to the guard ring through the dummy strip's
+    Metal1 strap. Fix: a Metal3 vss track on the joint of strips 15 and 16, joined to a vss
+    column.
+
+Missed Metal1 spacing in the kit's deck
+    Two 0.35 um Metal1 lines 0.20 um apart over a 2 um run give no M1.e error in the
+    kit's deck (its run_drc.py with KLayout 0.30.12, on a two-line test cell), and the same
+    cell with one line 0.2 um wide gives one. Our rule script flags both. M1.f, Mn.e, Mn.f and TM2.bR use the same construction and were not tried. The
+    bias generator has no such spacing, and ``make rules`` measures the rule on it.
 
 Benches at the trimmed code
 ---------------------------

@@ -88,3 +88,85 @@ S1 and S2, which held for the plan as it then stood. Each row names the test or 
        worst.
      - every amplifier row at every corner, through the coded bench; tests of the coded
        bench (trim pins against the code, worst in both orders, missing figure)
+
+Layout plan and repairs
+-----------------------
+
+The layout plan of the bias generator was read against the landed circuit before it was
+drawn (L1 to L5). Reading the landed netlists and runs gave the repairs RV1 to RV6. Each
+row names the run that covers it; "extracted" means the amplifier benches simulate the
+extracted bias generator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The drawn block had no locked limits, so bias_reference_supply had no limit and the
+       block no configuration of kind analog.
+     - serious
+     - The locked limits file of the drawn block, copied into signoff/ and included by
+       signoff/kerbuf_bias.toml.
+     - ``signoff run signoff/kerbuf_bias.toml`` in CI (lock, drc, lvs, pex, spec, faults)
+   * - L2
+     - Magic extracts M1 as four renumbered finger devices, some with drain and source
+       swapped, so a look-up that expects one diode-connected device raises or reads a
+       quarter of the gm.
+     - serious
+     - The look-up takes every device with M1's connections in either orientation, sums
+       their widths and checks the total and the length against the schematic's M1. The
+       trim bench sums their gm.
+     - tests of the look-up (a renumbered four-finger case with a known sum, a stray
+       device of another size, a garbled and an empty netlist); trim rows on the
+       extracted netlist
+   * - L3
+     - The start-up fault patched only the schematic, while the benches simulate the
+       extraction of the unpatched drawing, so the fault would no longer be caught.
+     - serious
+     - See RV6.
+     - faults check of ``signoff run signoff/kerbuf.toml``
+   * - L4
+     - With M2 M2 M1 MON M2 M2, M1 and the monitor sit a whole pitch apart, and a gradient
+       between them goes straight into the trimmed gm.
+     - serious
+     - M1 and the monitor interleaved finger by finger (MON M1 M1 MON MON M1 M1 MON) at
+       the centre of the reference row, the M2 units symmetric around them.
+     - layout/bias_generator.tcl and the layout picture; LVS merges the fingers
+   * - L5
+     - One clean and one violating case cannot pin width, run and space, a tie-reach
+       check that only touches the reach passes a long diffusion tied at one end, and N+
+       read from a layer that IHP does not draw reports zero.
+     - serious
+     - Cases on both sides of every threshold, a long N+ bar with one tie, N+ derived as
+       the kit's deck does, and a failure when NMOS gates are found without N+.
+     - tests/test_check_rules.py; ``make rules`` on the built GDS in make check
+   * - RV3
+     - The worst trimmed gm of 10 samples was 2.03%: the monitor to M1 gm mismatch was
+       0.85% sigma with 100 um2 units against 0.4% budgeted.
+     - moderate
+     - NMOS reference unit 120u/7.5u (900 um2) at the same W/L, so Iref and the
+       inversion coefficient stay. A 400 um2 unit gave 1.55% and was not kept.
+     - gm_trimmed_mismatch (10 samples at tt), on the extracted netlist
+   * - RV4
+     - The bias generator schematic carried ideal wire capacitors, which a drawn block
+       must not keep because LVS refuses them and the extraction brings the real ones.
+     - moderate
+     - Wire capacitors removed from the bias generator; the top level keeps its loads
+       between blocks.
+     - lvs of signoff/kerbuf_bias.toml
+   * - RV5
+     - See L2.
+     - serious
+     - See L2.
+     - See L2.
+   * - RV6
+     - See L3.
+     - serious
+     - The start-up fault patches both the schematic and the layout script (a 10 pF gate
+       capacitor on the start-up node), and its build remakes the netlists and the GDS.
+     - faults check of ``signoff run signoff/kerbuf.toml`` (startup_ramp_1us)
