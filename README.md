@@ -6,8 +6,9 @@ tester follows to trim it ([doc/trim_procedure.rst](doc/trim_procedure.rst)). Al
 gm follow one trimmed rppd resistor through a constant-gm beta multiplier. It runs from
 3.0 to 3.6 V and drives 50 pF in parallel with 2 kOhm to mid-supply.
 
-This is a first cut at transistor level: three schematics that have been simulated at
-every corner. There is no layout yet.
+The three blocks are xschem schematics, simulated at every corner. The bias generator is
+also drawn in Magic with its trim array, and every amplifier bench simulates its
+extracted netlist. The input and output stages are not drawn yet.
 
 ## Block diagram
 
@@ -36,6 +37,14 @@ every corner. There is no layout yet.
   [cells/output_stage.sch](cells/output_stage.sch).
 - Top level (hand-written SPICE, with estimated wire loads):
   [cells/kerbuf.spice](cells/kerbuf.spice).
+- Layout of the bias generator (Magic Tcl, the kit's device generators placed and wired
+  by hand): [layout/bias_generator.tcl](layout/bias_generator.tcl).
+
+![bias generator layout](doc/bias_generator_layout.png)
+
+The picture is drawn from the built GDS by [layout/plot_layout.py](layout/plot_layout.py)
+(`make doc/bias_generator_layout.png`). The floorplan and the matching are described in
+the design notes.
 
 ## Results
 
@@ -76,29 +85,40 @@ noise by device group and the failures met while building. The review table is i
 - `signoff`, the project's sign-off command, is a tool the project needs. Its last line
   is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
   everything that failed is on the pending list.
-- ngspice 45, xschem, GNU make, and the IHP SG13G2 kit under `PDK_ROOT` (default
-  `/opt/pdk`).
-- Python 3 with NumPy 2 and pytest. `.ci/run` installs both.
+- ngspice 45, xschem, Magic 8.3, GNU make, and the IHP SG13G2 kit under `PDK_ROOT`
+  (default `/opt/pdk`).
+- Python 3 with NumPy 2, pytest and the klayout module. `.ci/run` installs all three.
 
 ## Commands
 
-- `make check` builds the netlists, runs the tests, runs `signoff run` on each
-  configuration in signoff/ and prints signoff/pending. `.ci/run` calls it on a clean
-  checkout.
+- `make check` builds the netlists and the bias generator's GDS, runs the tests and our
+  own measurement of LU.b and the wide-metal spacing rules on the GDS, runs `signoff run`
+  on each configuration in signoff/ and prints signoff/pending. `.ci/run` calls it on a
+  clean checkout.
 - `make signoff` runs the main job: every configuration with `-v`, each followed by its
   results table.
 - `make test` runs only the tests of the Python measurement code and of the trim procedure.
 - `make netlists` builds the leaf netlists from the xschem sources in build/netlist.
+- `make layout` builds build/gds/bias_generator.gds; `make rules` measures LU.b and the
+  wide-metal spacing on it (layout/check_rules.py).
+- `make crossings` runs, outside CI, each block bench and the amplifier's open_loop,
+  supply_sweep and startup_fast at the six crossing corners of
+  crossings/kerbuf_crossings.toml, and writes build/crossings/results.md.
 
 ## Repository
 
 - `cells/`: the schematics, the generator of the bias generator schematic and its
   helper, and the top level.
-- `benches/`: one plain ngspice deck per figure group; `benches/blocks/`: each block's own
-  bench, from when the block was designed.
+- `benches/`: one plain ngspice deck per figure group (bias_supply.sp is the drawn bias
+  generator's own); `benches/blocks/`: each block's own bench, from when the block was
+  designed.
 - `kerbuf/`: the trim procedure (`trim.py`), the trim bench, the coded bench (code 8 and
-  the trimmed code), and the measures of start-up time, settling time and noise by group.
-- `signoff/`: the configuration, the project's copy of the locked limits, and the pending
-  list.
+  the trimmed code), the measures of start-up time, settling time and noise by group,
+  and the crossings runner.
+- `layout/`: the layout script of the bias generator, the EXTBlock step, the picture
+  script and the rule measurement.
+- `signoff/`: the two configurations (kerbuf.toml for the amplifier, kerbuf_bias.toml for
+  the drawn bias generator), the project's copies of the locked limits, and the pending
+  list. `crossings/`: the configuration of the crossing corners, run by `make crossings`.
 - `tests/`: pytest tests; `tests/cases/`: their inputs (hand-written, or written by
-  `tests/cases/make_cases.py` where the file says so); `tests/faults/`: the planted fault.
+  `tests/cases/make_cases.py` where the file says so); `tests/faults/`: the planted faults.
