@@ -168,3 +168,43 @@ C {devices/capa.sym} 900 2000 0 0 {name=Cw_isrc_in value=8f m=1}
 C {lab_pin.sym} 900 1970 0 0 {name=l99 sig_type=std_logic lab=isrc_in}
 C {lab_pin.sym} 900 2030 0 0 {name=l100 sig_type=std_logic lab=vss}
 T {about 80 um of wire} 930 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2400 0 0 {name=MNF l=2u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 2 0 {name=l101 sig_type=std_logic lab=refill_gate}
+C {lab_pin.sym} -20 2400 0 0 {name=l102 sig_type=std_logic lab=steer}
+C {lab_pin.sym} 20 2430 2 0 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2400 2 0 {name=l104 sig_type=std_logic lab=vss}
+T {2 input units, half the steered current} 60 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 2400 0 0 {name=RF w=2u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 2370 0 0 {name=l105 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 300 2430 0 0 {name=l106 sig_type=std_logic lab=refill_top}
+T {25 kOhm, as RFP} 340 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 2400 0 0 {name=MPF l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2370 2 0 {name=l107 sig_type=std_logic lab=refill_top}
+C {lab_pin.sym} 580 2400 0 0 {name=l108 sig_type=std_logic lab=refill_gate}
+C {lab_pin.sym} 620 2430 2 0 {name=l109 sig_type=std_logic lab=refill_gate}
+C {lab_pin.sym} 620 2400 2 0 {name=l110 sig_type=std_logic lab=vdd}
+T {refill mirror input} 660 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 2400 0 0 {name=RFP w=2u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 2370 0 0 {name=l111 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 900 2430 0 0 {name=l112 sig_type=std_logic lab=refill_p}
+T {25 kOhm, 0.6 V at tt, so its 4kT/R is all the refill adds} 940 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2400 0 0 {name=MPFP l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2370 2 0 {name=l113 sig_type=std_logic lab=refill_p}
+C {lab_pin.sym} 1180 2400 0 0 {name=l114 sig_type=std_logic lab=refill_gate}
+C {lab_pin.sym} 1220 2430 2 0 {name=l115 sig_type=std_logic lab=dp_p}
+C {lab_pin.sym} 1220 2400 2 0 {name=l116 sig_type=std_logic lab=vdd}
+T {puts back into dp_p what the switch took from MPP} 1260 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 2400 0 0 {name=RFN w=2u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 2370 0 0 {name=l117 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1500 2430 0 0 {name=l118 sig_type=std_logic lab=refill_n}
+T {matched to RFP} 1540 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 2400 0 0 {name=MPFN l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 2370 2 0 {name=l119 sig_type=std_logic lab=refill_n}
+C {lab_pin.sym} 1780 2400 0 0 {name=l120 sig_type=std_logic lab=refill_gate}
+C {lab_pin.sym} 1820 2430 2 0 {name=l121 sig_type=std_logic lab=dp_n}
+C {lab_pin.sym} 1820 2400 2 0 {name=l122 sig_type=std_logic lab=vdd}
+T {matched to MPFP} 1860 2330 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 2000 0 0 {name=Cw_refill_gate value=10f m=1}
+C {lab_pin.sym} 1200 1970 0 0 {name=l123 sig_type=std_logic lab=refill_gate}
+C {lab_pin.sym} 1200 2030 0 0 {name=l124 sig_type=std_logic lab=vss}
+T {about 100 um of wire} 1230 1930 0 0 0.2 0.2 {}

@@ -17,21 +17,21 @@ C {iopin.sym} -400 900 0 0 {name=p10 lab=isnk_casc}
 C {iopin.sym} -400 1000 0 0 {name=p11 lab=isrc_casc}
 C {iopin.sym} -400 1100 0 0 {name=p12 lab=isnk_ab}
 C {iopin.sym} -400 1200 0 0 {name=p13 lab=isrc_ab}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RTL w=2u l=25.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RTL w=2u l=17u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=top_degen_left}
-T {3.4 kOhm, source gm/I 5 at 38 uA} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RTR w=2u l=25.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2.3 kOhm, source gm/I 5 at 42 uA} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RTR w=2u l=17u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 30 0 0 {name=l4 sig_type=std_logic lab=top_degen_right}
 T {matched to RTL} 240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MPL l=0.8u w=300u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MPL l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=top_degen_left}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=dn_n}
 C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {mirror input, wide for twice the current at high input common mode} 440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MPR l=0.8u w=300u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror input, narrow so that its Vsg holds MPL and MPCL at 105 C} 440 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MPR l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=top_degen_right}
 C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 620 30 0 0 {name=l11 sig_type=std_logic lab=dn_p}
@@ -55,93 +55,87 @@ C {lab_pin.sym} 180 200 0 0 {name=l22 sig_type=std_logic lab=isnk_casc}
 C {lab_pin.sym} 220 230 0 0 {name=l23 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 220 200 0 0 {name=l24 sig_type=std_logic lab=vdd}
 T {matched to MPCL} 240 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=RCP w=2u l=438u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=RCP w=2u l=360u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 170 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 230 0 0 {name=l26 sig_type=std_logic lab=cascode_p_source}
-T {57 kOhm, top folding node 0.4 V below vdd} 440 240 0 0 0.2 0.2 {}
+T {47 kOhm, top folding node 0.34 V below vdd} 440 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 200 0 0 {name=MCP l=0.5u w=27u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l27 sig_type=std_logic lab=cascode_p_source}
 C {lab_pin.sym} 580 200 0 0 {name=l28 sig_type=std_logic lab=isnk_casc}
 C {lab_pin.sym} 620 230 0 0 {name=l29 sig_type=std_logic lab=isnk_casc}
 C {lab_pin.sym} 620 200 0 0 {name=l30 sig_type=std_logic lab=vdd}
 T {MPCL density at Iref} 640 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MFP l=1u w=26u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l31 sig_type=std_logic lab=mirror_gate}
-C {lab_pin.sym} -20 400 0 0 {name=l32 sig_type=std_logic lab=isnk_ab}
-C {lab_pin.sym} 20 430 0 0 {name=l33 sig_type=std_logic lab=float_low}
-C {lab_pin.sym} 20 400 0 0 {name=l34 sig_type=std_logic lab=mirror_gate}
-T {copy of MABP for the mirror branch} 40 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 400 0 0 {name=MFN l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 400 0 0 {name=MFN l=1u w=180u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l35 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 180 400 0 0 {name=l36 sig_type=std_logic lab=isrc_ab}
 C {lab_pin.sym} 220 430 0 0 {name=l37 sig_type=std_logic lab=float_low}
 C {lab_pin.sym} 220 400 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {wider than MABN to keep float_low above MNCL Vdsat} 240 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 400 0 0 {name=MABP l=1u w=26u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {alone in the mirror branch, twice MABN, so float_low follows gate_n} 240 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 400 0 0 {name=MABP l=1u w=180u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l39 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 380 400 0 0 {name=l40 sig_type=std_logic lab=isnk_ab}
 C {lab_pin.sym} 420 430 0 0 {name=l41 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 420 400 0 0 {name=l42 sig_type=std_logic lab=gate_p}
-T {density of D2P at 13 uA, own well} 440 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MABN l=1u w=14u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {density of D2P at 1.5 Iref, weak inversion, own well} 440 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MABN l=1u w=90u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l43 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 580 400 0 0 {name=l44 sig_type=std_logic lab=isrc_ab}
 C {lab_pin.sym} 620 430 0 0 {name=l45 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 620 400 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {density of D2N at 13 uA} 640 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 400 0 0 {name=D1P l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {density of D2N at 1.5 Iref, weak inversion} 640 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 400 0 0 {name=D1P l=0.4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 400 0 0 {name=l48 sig_type=std_logic lab=ab_p_mid}
 C {lab_pin.sym} 820 430 0 0 {name=l49 sig_type=std_logic lab=ab_p_mid}
 C {lab_pin.sym} 820 400 0 0 {name=l50 sig_type=std_logic lab=vdd}
 T {MOP over 64, sets quiescent current} 840 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 400 0 0 {name=D2P l=1u w=14u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 400 0 0 {name=D2P l=1u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l51 sig_type=std_logic lab=ab_p_mid}
 C {lab_pin.sym} 980 400 0 0 {name=l52 sig_type=std_logic lab=isnk_ab}
 C {lab_pin.sym} 1020 430 0 0 {name=l53 sig_type=std_logic lab=isnk_ab}
 C {lab_pin.sym} 1020 400 0 0 {name=l54 sig_type=std_logic lab=ab_p_mid}
-T {MABP replica, own well keeps isnk_ab above 1 V} 1040 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=D2N l=1u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MABP replica at Iref, own well} 1040 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=D2N l=1u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 0 {name=l55 sig_type=std_logic lab=isrc_ab}
 C {lab_pin.sym} 1180 400 0 0 {name=l56 sig_type=std_logic lab=isrc_ab}
 C {lab_pin.sym} 1220 430 0 0 {name=l57 sig_type=std_logic lab=ab_n_mid}
 C {lab_pin.sym} 1220 400 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {MABN replica} 1240 440 0 0 0.2 0.2 {}
+T {MABN replica at Iref} 1240 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 400 0 0 {name=D1N l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 0 {name=l59 sig_type=std_logic lab=ab_n_mid}
 C {lab_pin.sym} 1380 400 0 0 {name=l60 sig_type=std_logic lab=ab_n_mid}
 C {lab_pin.sym} 1420 430 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 400 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {MON over 64, sets quiescent current} 1440 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MNCL l=0.5u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MNCL l=0.5u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l63 sig_type=std_logic lab=float_low}
 C {lab_pin.sym} -20 600 0 0 {name=l64 sig_type=std_logic lab=isrc_casc}
 C {lab_pin.sym} 20 630 0 0 {name=l65 sig_type=std_logic lab=dp_n}
 C {lab_pin.sym} 20 600 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {wide for Vdsat below 0.2 V at 105 C} 40 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 600 0 0 {name=MNCR l=0.5u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {wide for Vdsat near 0.14 V at 105 C} 40 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 600 0 0 {name=MNCR l=0.5u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l67 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 180 600 0 0 {name=l68 sig_type=std_logic lab=isrc_casc}
 C {lab_pin.sym} 220 630 0 0 {name=l69 sig_type=std_logic lab=dp_p}
 C {lab_pin.sym} 220 600 0 0 {name=l70 sig_type=std_logic lab=vss}
 T {matched to MNCL} 240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=MCN l=0.5u w=15.9u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=MCN l=0.5u w=26.5u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l71 sig_type=std_logic lab=isrc_casc}
 C {lab_pin.sym} 380 600 0 0 {name=l72 sig_type=std_logic lab=isrc_casc}
 C {lab_pin.sym} 420 630 0 0 {name=l73 sig_type=std_logic lab=cascode_n_source}
 C {lab_pin.sym} 420 600 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {MNCL density at Iref} 440 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=RCN w=2u l=405u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=RCN w=2u l=420u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 570 0 0 {name=l75 sig_type=std_logic lab=cascode_n_source}
 C {lab_pin.sym} 600 630 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {53 kOhm, bottom folding node 0.37 V} 640 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MNL l=2u w=110u ng=11 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {55 kOhm, bottom folding node 0.38 V} 640 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MNL l=2u w=260u ng=26 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l77 sig_type=std_logic lab=dp_n}
 C {lab_pin.sym} -20 800 0 0 {name=l78 sig_type=std_logic lab=isrc_sum}
 C {lab_pin.sym} 20 830 0 0 {name=l79 sig_type=std_logic lab=bottom_degen_left}
 C {lab_pin.sym} 20 800 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {11 units of MBS, 38.5 uA} 40 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 800 0 0 {name=MNR l=2u w=110u ng=11 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {13 units of MBS, 6.5 Iref} 40 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 800 0 0 {name=MNR l=2u w=260u ng=26 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=l81 sig_type=std_logic lab=dp_p}
 C {lab_pin.sym} 180 800 0 0 {name=l82 sig_type=std_logic lab=isrc_sum}
 C {lab_pin.sym} 220 830 0 0 {name=l83 sig_type=std_logic lab=bottom_degen_right}
@@ -150,27 +144,27 @@ T {matched to MNL} 240 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=RBL w=2u l=30.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 770 0 0 {name=l85 sig_type=std_logic lab=bottom_degen_left}
 C {lab_pin.sym} 400 830 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {4 kOhm, source gm/I 4.3 at 38 uA} 440 840 0 0 0.2 0.2 {}
+T {4 kOhm, source gm/I 4.2 at 44 uA} 440 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 800 0 0 {name=RBR w=2u l=30.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 770 0 0 {name=l87 sig_type=std_logic lab=bottom_degen_right}
 C {lab_pin.sym} 600 830 0 0 {name=l88 sig_type=std_logic lab=vss}
 T {matched to RBL} 640 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 800 0 0 {name=MBS l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 800 0 0 {name=MBS l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 770 0 0 {name=l89 sig_type=std_logic lab=isrc_sum}
 C {lab_pin.sym} 780 800 0 0 {name=l90 sig_type=std_logic lab=isrc_sum}
 C {lab_pin.sym} 820 830 0 0 {name=l91 sig_type=std_logic lab=sum_diode_degen}
 C {lab_pin.sym} 820 800 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {2 units, mirror ratio 5.5} 840 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 800 0 0 {name=RBS w=2u l=168.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2 units, mirror ratio 6.5} 840 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 800 0 0 {name=RBS w=2u l=199.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 770 0 0 {name=l93 sig_type=std_logic lab=sum_diode_degen}
 C {lab_pin.sym} 1000 830 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {RBL times 5.5} 1040 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MOP l=0.4u w=192u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {RBL times 6.5} 1040 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MOP l=0.4u w=320u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1000 0 0 {name=l96 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 20 1030 0 0 {name=l97 sig_type=std_logic lab=out}
 C {lab_pin.sym} 20 1000 0 0 {name=l98 sig_type=std_logic lab=vdd}
-T {gm_out above 8.5 mS at tt, swing follows} 40 1040 0 0 0.2 0.2 {}
+T {gm_out above 8.5 mS at tt, saturated at vdd - 0.3 V into the load} 40 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 1000 0 0 {name=MON l=0.45u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 970 0 0 {name=l99 sig_type=std_logic lab=out}
 C {lab_pin.sym} 180 1000 0 0 {name=l100 sig_type=std_logic lab=gate_n}
