@@ -171,22 +171,22 @@ C {lab_pin.sym} 180 1000 0 0 {name=l100 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 220 1030 0 0 {name=l101 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 1000 0 0 {name=l102 sig_type=std_logic lab=vss}
 T {gm_out above 8.5 mS at tt, swing follows} 240 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1000 0 0 {name=CMP model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 1000 0 0 {name=CMP model=cap_cmim w=46u l=46u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 970 0 0 {name=l103 sig_type=std_logic lab=out}
 C {lab_pin.sym} 400 1030 0 0 {name=l104 sig_type=std_logic lab=miller_p}
-T {3.75 pF Miller} 440 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 1000 0 0 {name=RZP w=2u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3.2 pF Miller, UGF above 6 MHz at slow_hot} 440 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 1000 0 0 {name=RZP w=2u l=22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 970 0 0 {name=l105 sig_type=std_logic lab=miller_p}
 C {lab_pin.sym} 600 1030 0 0 {name=l106 sig_type=std_logic lab=gate_p}
-T {1.6 kOhm, zero into left half plane} 640 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1000 0 0 {name=CMN model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+T {2.9 kOhm, left half-plane zero near 18 MHz} 640 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1000 0 0 {name=CMN model=cap_cmim w=46u l=46u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 970 0 0 {name=l107 sig_type=std_logic lab=out}
 C {lab_pin.sym} 800 1030 0 0 {name=l108 sig_type=std_logic lab=miller_n}
-T {3.75 pF Miller} 840 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 1000 0 0 {name=RZN w=2u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3.2 pF Miller, UGF above 6 MHz at slow_hot} 840 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 1000 0 0 {name=RZN w=2u l=22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 970 0 0 {name=l109 sig_type=std_logic lab=miller_n}
 C {lab_pin.sym} 1000 1030 0 0 {name=l110 sig_type=std_logic lab=gate_n}
-T {1.6 kOhm, zero into left half plane} 1040 1040 0 0 0.2 0.2 {}
+T {2.9 kOhm, left half-plane zero near 18 MHz} 1040 1040 0 0 0.2 0.2 {}
 C {capa.sym} 0 1200 0 0 {name=Cw_gate_p m=1 value=20f}
 C {lab_pin.sym} 0 1170 0 0 {name=l111 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 0 1230 0 0 {name=l112 sig_type=std_logic lab=vss}
