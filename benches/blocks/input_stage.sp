@@ -60,10 +60,13 @@ let i_dn_n_ua = -i(Vdnn)*1e6
 let i_dp_p_ua = i(Vdpp)*1e6
 let i_dp_n_ua = i(Vdpn)*1e6
 let i_supply_ua = i_vdd_ua + i_isrc_ua + i_dn_p_ua + i_dn_n_ua
+let i_refill_p_ua = abs(@n.x1.xmpfp.nsg13_hv_pmos[ids])*1e6
+let i_refill_n_ua = abs(@n.x1.xmpfn.nsg13_hv_pmos[ids])*1e6
 echo "MID-SUPPLY"
 print vref_v v_isnk_in v_tail_p v_tail_n
 print i_vdd_ua i_isrc_ua i_supply_ua
 print i_dn_p_ua i_dn_n_ua i_dp_p_ua i_dp_n_ua
+print i_refill_p_ua i_refill_n_ua
 
 * NOISE AT MID-SUPPLY
 noise v(sum) Vid dec 10 10k 1meg 1
@@ -93,7 +96,7 @@ print switch_vdsat_v mirror_in_vdsat_v mirror_out_vdsat_v n_pair_gm_over_id n_pa
 
 * GM SWEEP
 * Inner sweep is Vcm, so the first half of each vector has vid = -0.5 mV and the second half +0.5 mV
-save all @n.x1.xmsw.nsg13_hv_pmos[ids]
+save all @n.x1.xmsw.nsg13_hv_pmos[ids] @n.x1.xmpp.nsg13_hv_pmos[ids] @n.x1.xmpn.nsg13_hv_pmos[ids]
 alter Vid dc = 0
 dc Vcm 0 $vdd_s 0.01 Vid -0.5m 0.5m 1m
 let n = length(v(cm))/2
@@ -104,7 +107,9 @@ let dp_diff = -vdpp#branch + vdpn#branch
 let gm_n = (dn_diff[n,last] - dn_diff[0,n-1]) / 1m
 let gm_p = (dp_diff[n,last] - dp_diff[0,n-1]) / 1m
 let gm_t = (gm_n + gm_p)*1e6
-let i_p_pair = vdpp#branch[n,last] + vdpn#branch[n,last]
+* the bottom folding nodes also carry the refill current, so the pair current is read from the pair
+let i_p_pair = abs(@n.x1.xmpp.nsg13_hv_pmos[ids])[n,last] + abs(@n.x1.xmpn.nsg13_hv_pmos[ids])[n,last]
+let i_bottom = vdpp#branch[n,last] + vdpn#branch[n,last]
 let i_n_pair = -vdnp#branch[n,last] - vdnn#branch[n,last]
 let i_switch = abs(@n.x1.xmsw.nsg13_hv_pmos[ids])[n,last]
 let share_switch = i_switch / (i_switch + i_p_pair)
@@ -120,6 +125,8 @@ let sw_centre_v = 0
 let gm_t_min_us = 1e9
 let gm_t_max_us = 0
 let i_supply_max_ua = 0
+let bottom_min_ua = 1e9
+let bottom_max_ua = 0
 let j = 1
 while j < n
   if share_switch[j-1] < 0.1 and share_switch[j] >= 0.1
@@ -137,6 +144,12 @@ while j < n
     end
     if gm_t[j] > gm_t_max_us
       let gm_t_max_us = gm_t[j]
+    end
+    if i_bottom[j]*1e6 < bottom_min_ua
+      let bottom_min_ua = i_bottom[j]*1e6
+    end
+    if i_bottom[j]*1e6 > bottom_max_ua
+      let bottom_max_ua = i_bottom[j]*1e6
     end
   end
   if i_supply[j]*1e6 > i_supply_max_ua
@@ -158,6 +171,7 @@ print sw_edge_low_v sw_centre_v sw_edge_high_v
 print gm_t_0p3_us gm_t_sw_low_us gm_t_mid_us gm_t_sw_high_us gm_t_top_us
 print gm_t_min_us gm_t_max_us gm_t_spread_pct gm_t_deviation_pct
 print i_supply_max_ua
+print bottom_min_ua bottom_max_ua
 
 * WINDOW WITH BOTH TAILS HELD
 * A tail is held while its unit device has Vds above the model saturation voltage vdss

@@ -19,6 +19,7 @@ output_stage block bench
 .param drive=0
 .param idn=12u
 .param idp=12u
+.param refill=12.5u
 .param gmn=100u
 .param gmp=100u
 .options method=gear reltol=1e-4
@@ -37,15 +38,17 @@ isrc_ab 0 isrc_ab {iref}
 * INPUT STAGE STAND-IN
 * Pin currents follow iref like the input stage tails. The gm per device
 * (gmn, gmp) is held apart from the current, so total gm stays 400 uS at
-* every common mode as in the real constant-gm stage.
+* every common mode as in the real constant-gm stage. Each bottom pin also
+* gets the refill current, so that it carries half the PMOS tail at every
+* common mode as in the real input stage.
 vinp inp mid dc {drive} ac 1
 .param scale={iref/7u}
 .param satn={max(idn*scale,1n)}
 .param satp={max(idp*scale,1n)}
 bdn_p dn_p 0 i={idn*scale}+{satn}*tanh({gmn/satn}*(v(inp)-v(inn)))
 bdn_n dn_n 0 i={idn*scale}-{satn}*tanh({gmn/satn}*(v(inp)-v(inn)))
-bdp_p 0 dp_p i={idp*scale}-{satp}*tanh({gmp/satp}*(v(inp)-v(inn)))
-bdp_n 0 dp_n i={idp*scale}+{satp}*tanh({gmp/satp}*(v(inp)-v(inn)))
+bdp_p 0 dp_p i={(idp+refill)*scale}-{satp}*tanh({gmp/satp}*(v(inp)-v(inn)))
+bdp_n 0 dp_n i={(idp+refill)*scale}+{satp}*tanh({gmp/satp}*(v(inp)-v(inn)))
 
 * LOOP BREAK
 * closed at dc through lbreak, open at ac through cbreak
@@ -93,7 +96,8 @@ print in_noise_nv
 * ONLY THE PMOS PAIR ON
 alterparam idn=0
 alterparam gmn=0
-alterparam idp=25u
+alterparam idp=24.5u
+alterparam refill=0
 alterparam gmp=200u
 reset
 op
@@ -109,10 +113,11 @@ let gain_low_cm_db = gain_1hz
 let pm_low_cm_deg = 180+phase_crossover
 print gain_low_cm_db pm_low_cm_deg
 
-* ONLY THE NMOS PAIR ON, MIRROR RATIO 1.5
-alterparam idn=37.5u
+* ONLY THE NMOS PAIR ON, MIRROR RATIO 1
+alterparam idn=24.5u
 alterparam gmn=200u
 alterparam idp=0
+alterparam refill=24.5u
 alterparam gmp=0
 reset
 op
@@ -132,6 +137,7 @@ print gain_high_cm_db pm_high_cm_deg
 alterparam idn=12u
 alterparam gmn=100u
 alterparam idp=12u
+alterparam refill=12.5u
 alterparam gmp=100u
 alterparam feedback=0
 alterparam drive=0.5
