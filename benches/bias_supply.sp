@@ -23,15 +23,15 @@ xmpd isnk_in isnk_in vdd vdd sg13_hv_pmos w=80u l=1u ng=8
 xmr1 isrc_in isrc_in ref_1 vss sg13_hv_nmos w=40u l=2u ng=4
 xmr2 ref_1 ref_1 vss vss sg13_hv_nmos w=40u l=2u ng=4
 xmps isnk_sum isnk_sum vdd vdd sg13_hv_pmos w=10u l=1u ng=1
-xmbs isrc_sum isrc_sum sum_diode_degen vss sg13_hv_nmos w=20u l=2u ng=2
-xrbs sum_diode_degen vss vss rppd w=2u l=168.7u b=0
+xmbs isrc_sum isrc_sum sum_diode_degen vss sg13_hv_nmos w=40u l=2u ng=4
+xrbs sum_diode_degen vss vss rppd w=2u l=199.4u b=0
 xmcp isnk_casc isnk_casc cascode_p_source vdd sg13_hv_pmos w=27u l=0.5u ng=3
-xrcp vdd cascode_p_source vss rppd w=2u l=438u b=0
-xmcn isrc_casc isrc_casc cascode_n_source vss sg13_hv_nmos w=15.9u l=0.5u ng=2
-xrcn cascode_n_source vss vss rppd w=2u l=405u b=0
-xd2p isnk_ab isnk_ab ab_p_mid ab_p_mid sg13_hv_pmos w=14u l=1u ng=2
-xd1p ab_p_mid ab_p_mid vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1
-xd2n isrc_ab isrc_ab ab_n_mid vss sg13_hv_nmos w=7u l=1u ng=1
+xrcp vdd cascode_p_source vss rppd w=2u l=360u b=0
+xmcn isrc_casc isrc_casc cascode_n_source vss sg13_hv_nmos w=26.5u l=0.5u ng=3
+xrcn cascode_n_source vss vss rppd w=2u l=420u b=0
+xd2p isnk_ab isnk_ab ab_p_mid ab_p_mid sg13_hv_pmos w=120u l=1u ng=12
+xd1p ab_p_mid ab_p_mid vdd vdd sg13_hv_pmos w=5u l=0.4u ng=1
+xd2n isrc_ab isrc_ab ab_n_mid vss sg13_hv_nmos w=60u l=1u ng=6
 xd1n ab_n_mid ab_n_mid vss vss sg13_hv_nmos w=2.5u l=0.45u ng=1
 
 * rshunt (1 TOhm on every node) lets the operating point converge at fast_cold

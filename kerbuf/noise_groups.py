@@ -15,6 +15,7 @@ GROUPS = [
     ("source_1k", re.compile(r"^rsource$")),
     ("load", re.compile(r"^rload$")),
     ("input_pairs", re.compile(r"^n\.xdut\.xinput\.x(mpp|mpn|mnp|mnn)\.")),
+    ("input_refill", re.compile(r"^n\.xdut\.xinput\.x(mnf|rf|mpf|rfp|mpfp|rfn|mpfn)\.")),
     ("input_tails_switch_mirror", re.compile(r"^n\.xdut\.xinput\.")),
     ("summing_sources", re.compile(r"^n\.xdut\.xoutput\.x(mpl|mpr|rtl|rtr|mnl|mnr|rbl|rbr)\.")),
     ("cascodes_class_ab_output", re.compile(r"^n\.xdut\.xoutput\.")),
