@@ -231,11 +231,30 @@ Input stage (from its block bench while it was designed)
     spread of 21.5% against the architecture's aim of 10%. That aim is not a locked row
     and stays as it is here.
 
-Output stage
-    No failure record was kept while it was designed. Its block bench at tt, with an
-    ideal stand-in for the input stage that is used only in that bench, gives an output
+Output stage, first cut
+    No failure record was kept while it was first designed. Its block bench at tt, with
+    an ideal stand-in for the input stage that is used only in that bench, gave an output
     quiescent current of 450 uA, an output gm of 8.89 mS, 101 dB of gain, 7.1 MHz and
-    75 deg.
+    75 deg. The repair of RV1 and RV2 is described in its own section below.
+
+Mirror-side floating source collapsed at low common mode
+    The floating current fell to 2 Iref with the PMOS pair alone, and MFP, biased from
+    isnk_ab with the mirror's Vsg on its source, passed all of it in triode. Fix: a
+    constant floating current (the refill) and MFN alone in the mirror branch.
+
+MPCL in triode at the hot corners
+    The top cascode bias is Iref times RCP, which grows 1.6 times from 27 C to 105 C,
+    while the wide MPL's Vsg falls. Fix: a narrower MPL and a smaller RCP.
+
+Slew-limited step at the top of the common-mode range
+    With the refill at the old 5.5 Iref of bottom current, the floating current (2 Iref)
+    was all that could pull gate_p down for a rising step, and step_settling came out at
+    0.81 us at slow_cold and fast_cold (scratch runs on edited netlists). Fix: 6.5 Iref in
+    the bottom sources, 0.60 us.
+
+Switch edges of the input stage block bench
+    With the refill, the current through the bottom folding-node sources is no longer the
+    PMOS pair current. The bench now reads the pair current from MPP and MPN.
 
 Metal2 spacing errors in joined gates
     On a test cell, the generator's ``conn_gates 1`` put its gate bar 0.15 um from the
@@ -270,6 +289,59 @@ Missed Metal1 spacing in the kit's deck
     cell with one line 0.2 um wide gives one. Our rule script flags both. M1.f, Mn.e, Mn.f and TM2.bR use the same construction and were not tried. The
     bias generator has no such spacing, and ``make rules`` measures the rule on it.
 
+Output and input stage repair (RV1, RV2)
+----------------------------------------
+
+The floating current of both class-AB branches was the bottom summing current less the
+PMOS pair's half current, so it moved from 2 Iref with the PMOS pair alone to 5.5 Iref
+with the NMOS pair alone. Before the repair, the whole amplifier at tt gave an output
+quiescent current of 317 uA at vdd/2 and 213 to 553 uA from 0.3 to 3.0 V with the rated
+load. MFP was in triode and MFN off at 0.3 V at every corner, MPCL in triode at 0.3 V at
+the hot corners, and the phase margin followed the output gm (57.2 deg at the upper switch
+edge at fast_cold).
+
+The design now:
+
+- The input stage gives back to each bottom folding node the half of the PMOS tail that
+  the switch takes. MNF (two units of the steering mirror) copies half the switch current
+  into a PMOS mirror (MPF, MPFP, MPFN) with 25 kOhm rppd in every source. Each bottom
+  folding node then carries 3.5 Iref at every common mode (49.6 to 51.7 uA for both nodes
+  over 0.3 to 3.0 V, input stage block bench at tt). The refill is common to both nodes,
+  so only the noise and the mismatch of MPFP and MPFN with their resistors reach the
+  output.
+- The bottom summing sources carry 6.5 Iref (MNL and MNR are 13 units of MBS), so the
+  floating current is 3 Iref at every common mode.
+- MABP, MABN and their replicas D2P and D2N run in weak inversion, so that the idle output
+  device keeps most of its current when the other one drives the load.
+- The mirror-side floating source is MFN alone, twice MABN, because MFP could not conduct
+  once the mirror input was narrowed.
+- MPL and MPR are 80u/1u with 2.3 kOhm degeneration, RCP is 47 kOhm, MNCL and MNCR are
+  100u/0.5u, RCN is 55 kOhm, and MOP is 320u/0.4u with D1P 5u/0.4u.
+- The Miller capacitors are 3.2 pF with 2.9 kOhm nulling resistors, which place the
+  left half-plane zero near 18 MHz.
+
+Each aim was met at its first recorded attempt. The runs are on the schematic bias
+generator, before the layout was merged.
+
+- RV1 (saturation and output current). A scratch listing of vds against vdss of every MOS
+  in the whole amplifier in unity gain (1 kOhm source, rated load), at the five corners,
+  codes 8 and 12 or 3, and the five common-mode points of the noise bench, shows no
+  output-stage device below vdss. The thinnest margins are MOP 10.9 mV at vdd - 0.3 V at
+  fast_hot, code 8, MNCR 20.7 mV at the same point and MPCR 36.7 mV at 0.3 V. The output
+  quiescent current at tt (the smaller of the MOP and MON currents) is 441 uA at vdd/2
+  and 326 to 443 uA from 0.3 to 3.0 V with the rated load (-25.9% and +0.5%).
+- RV2 (phase margin and UGF). signoff sim open_loop gives at least 67.9 deg (fast_cold,
+  code 3) and at least 7.72 MHz (slow_hot, code 8) at every corner and both codes.
+  With the RV1 change alone it gave 64.4 deg and 6.03 MHz.
+
+The sizes were found with scratch sweeps on edited copies of the netlists, run with the
+project's bench decks but not through signoff. They showed that more summing current and
+weak-inversion class-AB devices alone do not hold the output current within 30%: without
+the refill, with the bottom sources at 7 Iref, the current at tt rose from 383 to 504 uA
+(+31.5%, load returned to the input) and MPL and MPR fell below vdss at the upper
+common-mode points. An earlier sweep of that case had read the refill from the netlists
+by mistake and was discarded.
+
 Benches at the trimmed code
 ---------------------------
 
@@ -283,22 +355,6 @@ The gain at slow_hot keeps more than 19 dB of margin at both codes.
 
 Open findings
 -------------
-
-Output stage: mirror-side floating source collapses at slow_cold
-    In the same listing at slow_cold, input at vdd/2, codes 8 and 12, MFN is off (Vgs
-    -0.39 V) and MFP is in triode (vds 0.041 V, vdss 0.173 V, 10.6 uA). Cause, read from
-    the same operating point at code 8: the floating source carries the bottom summing
-    current less the PMOS pair's half current, 27.6 uA less 17.0 uA. At slow_cold the
-    switch has not yet taken the PMOS tail at vdd/2 (1.5 V): the NMOS pair carries
-    0.13 uA. MFP's gate drive, set by the isnk_ab stack, is large
-    enough at -40 C to pass that current in triode. The class-AB pair MABP/MABN in the
-    other branch stays saturated. Every row is met at slow_cold. The effect on offset and
-    on the output quiescent current was not separated out. The output stage's block bench
-    at tt, with an ideal stand-in for the input stage, gives an output quiescent current of
-    698 uA with the PMOS pair alone, 450 uA with both pairs, and 319 uA with the NMOS pair
-    alone. The fix, more summing current or a smaller floating-source design current,
-    trades against the noise budget and was not made here. Listed in signoff/pending
-    (output_replica_saturation).
 
 Input stage: total gm over the common mode
     21.5% spread at tt against the architecture's aim of 10% (see above). Listed in
