@@ -145,6 +145,26 @@ extracted bias generator.
      - Cases on both sides of every threshold, a long N+ bar with one tie, N+ derived as
        the kit's deck does, and a failure when NMOS gates are found without N+.
      - tests/test_check_rules.py; ``make rules`` on the built GDS in make check
+   * - RV1
+     - At slow_cold with the input at vdd/2 the mirror-side floating source had MFN off
+       and MFP in triode, and the output quiescent current moved from 319 uA (NMOS pair
+       alone) to 698 uA (PMOS pair alone), because the floating current was the bottom
+       summing current less the PMOS pair's half current.
+     - moderate
+     - A refill mirror in the input stage gives each bottom folding node back the half of
+       the PMOS tail that the switch takes; bottom sources at 6.5 Iref, class-AB devices in
+       weak inversion, MFN alone as the mirror-side floating source, resized top mirror
+       and output PMOS.
+     - a scratch listing of vds against vdss at five corners, both codes and five
+       common-mode points (not committed, not in CI); every amplifier row at every corner
+   * - RV2
+     - PM 57.2 deg at fast_cold and UGF 5.46 MHz at slow_hot left 2.2 deg and 9% of
+       margin.
+     - moderate
+     - The RV1 repair holds the output gm over the common mode; Miller capacitors of
+       3.2 pF with 2.9 kOhm nulling resistors.
+     - phase_margin and unity_gain_frequency at every corner, worst of five common-mode
+       points and both codes
    * - RV3
      - The worst trimmed gm of 10 samples was 2.03%: the monitor to M1 gm mismatch was
        0.85% sigma with 100 um2 units against 0.4% budgeted.
