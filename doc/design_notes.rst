@@ -353,6 +353,35 @@ figure counts (kerbuf.coded_bench). The trim procedure picks code 8 at tt, 12 at
 94.40 dB, 8.21 MHz and 57.3 deg at code 8, and 92.60 dB, 7.32 MHz and 57.2 deg at code 3.
 The gain at slow_hot keeps more than 19 dB of margin at both codes.
 
+Crossings
+---------
+
+``make crossings`` ran each block bench and the amplifier's open_loop, supply_sweep and
+startup_fast once at six crossing corners, one bench at one corner a run, with no
+mismatch samples (``make crossings JOBS=4`` on commit ae0f80a, 2026-12-25; its table is build/crossings/results.md).
+The block benches ran on the schematic; the amplifier benches on the extracted bias
+generator with the stages as schematics. Every run gave its figures, and no row is missed.
+
+==================  =====================  ========  =========  ========  ========  ========
+crossing            process, passives,     gain      UGF        PM        Iref      t99,
+                    supply, temperature    dB        MHz        deg       change    1 us ramp
+==================  =====================  ========  =========  ========  ========  ========
+slow_cold_typical   ss, typical, 3.0, -40  99.0      9.97       76.1      0.032%    3.61 us
+fast_hot_3v0        ff, typical, 3.0, 105  93.2      9.18       77.6      0.117%    3.19 us
+slow_bcs_cold       ss, bcs, 3.0, -40      97.4      10.64      70.2      0.028%    3.59 us
+slow_bcs_hot        ss, bcs, 3.0, 105      92.8      9.75       69.5      0.049%    3.41 us
+fast_wcs_cold       ff, wcs, 3.6, -40      99.9      7.96       79.5      0.072%    3.59 us
+fast_wcs_hot        ff, wcs, 3.6, 105      91.2      7.79       80.8      0.138%    3.46 us
+==================  =====================  ========  =========  ========  ========  ========
+
+The trim picks code 4 with ss and bcs passives and code 11 with ff and wcs passives.
+Two aims of the architecture, which are not rows of the specification, are just passed at
+the crossings (bias generator block bench, schematic): the largest trim step is 2.835%
+with ss and bcs passives at -40 C (aim 2.8%, residual 1.42%), and the four switches'
+on-resistance is 0.401% of R_S with ss and bcs passives at 105 C (aim 0.4%). Both stay as
+they are. The input stage's gm spread is 18.5% to 29.2% over the six crossings (input
+stage block bench).
+
 Open findings
 -------------
 
@@ -363,4 +392,6 @@ Input stage: total gm over the common mode
 Not yet done
 ------------
 
-No layout, model or crossings run exists yet (see signoff/pending).
+The model of offset, noise and trim error, its agreement row and its circuit fault, and
+the datasheet are not built yet (see signoff/pending). The input and output stages are
+not drawn.
