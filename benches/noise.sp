@@ -1,4 +1,4 @@
-* kerbuf noise: input noise at 100 kHz in unity gain, worst of five common-mode points
+* kerbuf noise: input noise at 100 kHz in unity gain, worst of six common-mode points
 .include ../cells/kerbuf.spice
 
 * SUPPLY
@@ -35,7 +35,8 @@ let middle = v(vdd) / 2
 set top = "$&top"
 set middle = "$&middle"
 
-* switch edges: 10% and 90% of the current that the switch takes from the PMOS tail
+* switch edges and centre: 10%, 90% and 50% of the current that the switch takes from the
+* PMOS tail; both pairs conduct at the centre, where the total gm peaks
 save @n.xdut.xinput.xmsw.nsg13_hv_pmos[ids]
 dc vsource 0.3 $top 0.01
 let switch = abs(@n.xdut.xinput.xmsw.nsg13_hv_pmos[ids])
@@ -44,20 +45,24 @@ let switch_max = vecmax(switch)
 set failed = 0
 let edge_low = 0
 let edge_high = 0
+let edge_centre = 0
 meas dc edge_low when switch=0.1*switch_max cross=1
 meas dc edge_high when switch=0.9*switch_max cross=1
-if edge_low <= 0 | edge_high <= 0
+meas dc edge_centre when switch=0.5*switch_max cross=1
+if edge_low <= 0 | edge_high <= 0 | edge_centre <= 0
   set failed = 1
 end
 echo "switch_edge_low_v = $&edge_low"
 echo "switch_edge_high_v = $&edge_high"
 set edge_low = "$&edge_low"
 set edge_high = "$&edge_high"
+set edge_centre = "$&edge_centre"
 
 set worst = 0
+set worst_cm = $middle
 * the sweep above saved one device current only; the noise run needs its own vectors
 save all
-foreach cm 0.3 $edge_low $middle $edge_high $top
+foreach cm 0.3 $edge_low $edge_centre $middle $edge_high $top
   alter vsource dc=$cm
   noise v(out) vsource dec 10 10k 1Meg
   * the spectrum plot comes before the integrated-noise plot
@@ -75,6 +80,7 @@ foreach cm 0.3 $edge_low $middle $edge_high $top
   end
   if density > $worst
     set worst = "$&density"
+    set worst_cm = $cm
   end
   * no plot of this point is left for a failed run at the next point to read
   destroy all
@@ -86,8 +92,9 @@ else
   echo "vn_100k_nv = $&vn_100k_nv"
 end
 
-* contributions of every noise source at mid-supply, grouped by the post step
-alter vsource dc=$middle
+* contributions of every noise source at the worst common-mode point, grouped by the post step
+echo "noise contributions at $worst_cm V"
+alter vsource dc=$worst_cm
 noise v(out) vsource lin 1 100k 100k 1
 print all > contributions.txt
 .endc

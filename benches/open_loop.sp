@@ -1,4 +1,4 @@
-* kerbuf open_loop: loop broken at inn, rated load, worst of five common-mode points
+* kerbuf open_loop: loop broken at inn, rated load, worst of six common-mode points
 .include ../cells/kerbuf.spice
 
 * SUPPLY
@@ -40,7 +40,8 @@ let middle = v(vdd) / 2
 set top = "$&top"
 set middle = "$&middle"
 
-* switch edges: 10% and 90% of the current that the switch takes from the PMOS tail
+* switch edges and centre: 10%, 90% and 50% of the current that the switch takes from the
+* PMOS tail; both pairs conduct at the centre, where the total gm peaks
 save @n.xdut.xinput.xmsw.nsg13_hv_pmos[ids]
 dc vsource 0.3 $top 0.01
 let switch = abs(@n.xdut.xinput.xmsw.nsg13_hv_pmos[ids])
@@ -49,19 +50,22 @@ let switch_max = vecmax(switch)
 set failed = 0
 let edge_low = 0
 let edge_high = 0
+let edge_centre = 0
 meas dc edge_low when switch=0.1*switch_max cross=1
 meas dc edge_high when switch=0.9*switch_max cross=1
-if edge_low <= 0 | edge_high <= 0
+meas dc edge_centre when switch=0.5*switch_max cross=1
+if edge_low <= 0 | edge_high <= 0 | edge_centre <= 0
   set failed = 1
 end
 set edge_low = "$&edge_low"
 set edge_high = "$&edge_high"
+set edge_centre = "$&edge_centre"
 
 set worst_gain = 1000
 set worst_ugf = 1e12
 set worst_pm = 1000
 save all
-foreach cm 0.3 $edge_low $middle $edge_high $top
+foreach cm 0.3 $edge_low $edge_centre $middle $edge_high $top
   alter vsource dc=$cm
   ac dec 20 1 1G
   let loop = -v(out) / v(inn)
