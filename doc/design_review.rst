@@ -190,3 +190,49 @@ extracted bias generator.
      - The start-up fault patches both the schematic and the layout script (a 10 pF gate
        capacitor on the start-up node), and its build remakes the netlists and the GDS.
      - faults check of ``signoff run signoff/kerbuf.toml`` (startup_ramp_1us)
+
+Review of the stage repair
+--------------------------
+
+The repair of RV1 and RV2 adds a refill mirror to the input stage, which changes the
+architecture, so it was reviewed like the plan by a reviewer who had no part in it and
+got only the requirements, the plan, the changed schematics and their record. It worked
+cases by hand and with short scratch simulations (schematic stages, extracted bias
+generator) and reported the faults below. It found no row that fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The phase margin is lowest at the centre of the current switch, where both pairs
+       conduct and the total gm peaks, and the benches sampled only its 10% and 90% edges:
+       at fast_cold a sweep found 65.2 deg at 1.48 V against 68.3 deg reported.
+     - minor
+     - open_loop and noise also run at the switch centre (50% of the current that the
+       switch takes), six common-mode points in all.
+     - phase_margin at every corner (65.3 deg at fast_cold, signoff sim open_loop)
+   * - C2
+     - The quiescent output gm is 8.10 mS at slow_cold and code 8 (292 uA in each output
+       device), under the 8.5 mS of the output gm budget.
+     - minor
+     - None. The budget sets the second pole at fast_cold, where the output gm is 9.99 mS;
+       at slow_cold the GBW is lower and the phase margin is 80 deg.
+     - phase_margin at slow_cold; output stage block bench gm_out_ms
+   * - C3
+     - The noise by device group was read at vdd/2, while the worst point at slow_hot is
+       vdd - 0.3 V, where the refill carries its full current: summing sources 11.64 and
+       refill 3.11 nV/rtHz there against 9.76 and 2.56 at vdd/2.
+     - minor
+     - The noise bench writes the contributions at the worst common-mode point it finds.
+     - input_noise figures noise_*_nv at every corner
+   * - C4
+     - A folder of run output had been committed by mistake at the project root.
+     - minor
+     - Removed.
+     - the repository listing
