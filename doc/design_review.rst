@@ -236,3 +236,10 @@ generator) and reported the faults below. It found no row that fails.
      - minor
      - Removed.
      - the repository listing
+
+Checked and found to hold: the refill mirror's mismatch alone gives 0.10 mV of input
+offset sigma (30 scratch samples at tt) and the offset bench sees it; at the common-mode
+ends the refill carries under 0.1 uA (0.3 V) or matches the PMOS half-current within
+-2.8% to +7.9% (vdd - 0.3 V); no device is below vdsat at any corner and code (thinnest
+MOP, 10 mV at fast_hot); the whole amplifier starts after a 1 us supply ramp at slow_cold,
+slow_hot and fast_cold; power at tt is 2.46 mW.
