@@ -46,20 +46,21 @@ gm mismatch goes straight into the trimmed gm. With 100 um2 units it was 0.85% s
 inversion coefficient stay where they were. Runs: ``signoff sim signoff/kerbuf.toml trim
 --corner tt --samples 10``, schematic.
 
-=================  ==================  ======================  ===================
-unit               monitor to M1 gm    trimmed gm error,       trimmed gm error,
-                   mismatch, sigma     worst of 10             sigma
-=================  ==================  ======================  ===================
-40u/2.5u, 100 um2  0.85%               2.03%                   0.61%
-80u/5u, 400 um2    0.42%               1.55%                   0.47%
-120u/7.5u, 900 um2 0.28%               1.42%                   0.35%
-=================  ==================  ======================  ===================
+===================  ==================  ======================  ===================
+unit                 monitor to M1 gm    trimmed gm error,       trimmed gm error,
+                     mismatch, sigma     worst of 10             sigma
+===================  ==================  ======================  ===================
+40u/2.5u, 100 um2    0.85%               2.03%                   0.61%
+80u/5u, 400 um2      0.42%               1.55%                   0.47%
+120u/7.5u, 900 um2   0.28%               1.42%                   0.35%
+===================  ==================  ======================  ===================
 
 - We kept 120u/7.5u. The rest of the worst error is the quantisation residual (up to
   1.1% between codes 8 and 9), which only more trim bits would shrink.
-- On the extracted bias generator the same run gives a worst of 1.20% and a sigma of
-  0.46%. Magic extracts one device per finger, and each finger draws its own mismatch, so
-  these are other samples of the same spread.
+- On the extracted bias generator, the ``signoff run`` in .ci/run on a clean clone of
+  commit c01e192 gives a worst of 1.24% and a sigma of 0.36% over the same 10 samples
+  (gm_trimmed_mismatch). Magic extracts one device per finger, and each finger draws its
+  own mismatch, so these are other samples of the same spread.
 - At code 8 and tt, M1's gm moved from 100.03 to 99.50 uS. The span stays 1.407 and the
   largest step 2.71% (trim bench at tt, schematic). The larger gate area on vbn slows the
   start-up to 3.52 us at slow_cold and 3.30 us at slow_hot after a 1 us ramp (signoff sim
@@ -75,27 +76,27 @@ ad = 7.6 um2 on M1 (ng = 4).
 Noise by device group (R4)
 --------------------------
 
-Input-referred noise at 100 kHz, tt, unity gain, input at vdd/2, from the contributions of
-the noise bench (figures noise_*_nv of the signoff run in .ci/run on a clean clone of
-commit 7235f76, tt, code 8; schematic; an earlier signoff sim noise at tt gave the same
-figures):
+Input-referred noise at 100 kHz, unity gain, code 8, at the worst common-mode point of
+each corner (3.0 V at tt, 2.7 V at slow_hot), from the contributions of the noise bench:
+figures noise_*_nv of the ``signoff run`` in .ci/run on a clean clone of commit c01e192,
+with the extracted bias generator and the stages as schematics.
 
-=================================  ============
-group                              nV/rtHz
-=================================  ============
-input pairs                        8.74
-summing current sources            9.40
-1 kOhm source resistor             4.07
-cascodes, class-AB, output pair    0.24
-bias generator                     0.14
-input tails, switch, mirror        0.04
-load                               0.01
-total                              13.47
-=================================  ============
+=================================  ==========  ==========
+group                              tt          slow_hot
+=================================  ==========  ==========
+input pairs                        8.70        10.49
+summing current sources            9.50        11.64
+1 kOhm source resistor             4.07        4.57
+input refill mirror                2.55        3.11
+bias generator                     0.18        0.24
+cascodes, class-AB, output pair    0.13        0.17
+input tails, switch, mirror        0.01        0.01
+load                               0.00        0.00
+total                              13.75       16.61
+=================================  ==========  ==========
 
-The summing sources give more than the architecture's budget (6.4 nV/rtHz at tt). The
-input_noise row is still met: 13.47 at tt and 16.17 at slow_hot, the worst corner, against
-18 (signoff sim noise at each corner).
+The summing sources give more than the architecture's budget (6.4 and 8.2 nV/rtHz). The
+input_noise row is still met: 16.61 nV/rtHz at slow_hot, the worst corner, against 18.
 
 Layout of the bias generator
 ----------------------------

@@ -48,32 +48,44 @@ the design notes.
 
 ## Results
 
-These figures are from the schematic, made by the `signoff run` inside `.ci/run` on a
-clean clone of commit 7235f76 (2026-12-25). It ended SIGNOFF OPEN: 13 of 14 spec items
-were met, and model_noise is open because the model is not built yet. The amplifier
-benches run at code 8 and at the code that the trim procedure picks for the corner's
-process; each figure is the worse of the two. None of them comes from a layout or a
+These figures are from the `signoff run` inside `.ci/run` on a clean clone of commit
+c01e192 (2026-12-25), which took 10 min 16 s on 8 cores. signoff/kerbuf.toml ended
+SIGNOFF OPEN: 13 of 14 spec items were met, and model_noise is open because the model is
+not built yet. signoff/kerbuf_bias.toml ended SIGNOFF PASS. Every amplifier figure
+simulates the extracted bias generator, with the input and output stages as schematics;
+the trim rows and bias_reference_supply simulate the extracted bias generator alone. The
+amplifier benches run at code 8 and at the code that the trim procedure picks for the
+corner's process and sample, and each figure is the worse of the two. None comes from a
 model.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| input_noise (100 kHz) | at most 18 nV/rtHz | 13.47 | 16.17 (slow_hot) |
-| open_loop_gain | at least 72 dB | 95.3 | 83.4 (fast_hot) |
-| unity_gain_frequency | at least 5 MHz | 6.87 | 5.46 (slow_hot) |
-| phase_margin | at least 55 deg | 63.7 | 57.2 (fast_cold) |
-| reference_supply (3.0 to 3.6 V) | at most 1% | 0.062 | 0.130 (fast_hot) |
-| gm_trimmed | at most 3% | 0.035 | 0.46 (fast_cold) |
-| gm_trimmed_mismatch (10 samples) | at most 3% | 2.03 | judged at tt only |
-| gm_spread | at most 8% | 2.87 | 3.24 (fast_cold) |
-| startup_ramp_1us | at most 20 us | 1.92 | 2.26 (slow_hot) |
+| input_noise (100 kHz) | at most 18 nV/rtHz | 13.75 | 16.61 (slow_hot) |
+| open_loop_gain | at least 72 dB | 97.6 | 90.2 (fast_hot) |
+| unity_gain_frequency | at least 5 MHz | 9.56 | 7.84 (slow_hot) |
+| phase_margin | at least 55 deg | 73.7 | 65.3 (fast_cold) |
+| reference_supply (3.0 to 3.6 V) | at most 1% | 0.051 | 0.128 (fast_hot) |
+| bias_reference_supply (bias generator alone) | at most 1% | 0.051 | 0.102 (fast_hot) |
+| gm_trimmed | at most 3% | 0.50 | 0.99 (fast_cold) |
+| gm_trimmed_mismatch (10 samples) | at most 3% | 1.24 (sigma 0.36) | judged at tt only |
+| gm_spread | at most 8% | 3.42 | 3.77 (fast_cold) |
+| startup_ramp_1us | at most 20 us | 3.36 | 3.80 (slow_cold) |
 | startup_ramp_1ms | at most 20 us | 0 | 0 (every corner) |
-| power | at most 5 mW | 1.85 | judged at tt only |
-| follow_typical | at most 10 mV | 1.38 | judged at tt only |
-| step_settling | at most 1 us | 0.32 | 0.45 (slow_cold) |
-| offset_sigma (30 samples, stretch) | at most 1.5 mV | 0.74 | judged at tt only |
-| swing_high (stretch) | at most 150 mV | not judged | 23.1 at slow_cold, the corner judged |
+| power | at most 5 mW | 2.46 | judged at tt only |
+| follow_typical | at most 10 mV | 1.03 | judged at tt only |
+| step_settling | at most 1 us | 0.39 | 0.52 (slow_cold) |
+| offset_sigma (30 samples, stretch) | at most 1.5 mV | 0.71 | judged at tt only |
+| swing_high (stretch) | at most 150 mV | not judged | 14.0 at slow_cold, the corner judged |
 | swing_low (stretch) | at most 150 mV | not judged | 5.8 at slow_cold, the corner judged |
 | model_noise | at most 1.5 dB | not built | not built |
+
+The drawn bias generator has zero DRC errors in the kit's KLayout deck and matches its
+schematic in LVS, and both planted faults are caught: the start-up hold capacitor
+(startup_ramp_1us) and the M2 unit strapped to vss in the drawing (lvs). Our own
+measurement gives 16.93 um from N+ to a substrate tie against 20 um (LU.b), and every
+space beside a wide Metal1 or Metal2 line above its rule (no wide line on Metal3 to
+TopMetal2). The crossing corners, run outside CI with `make crossings`, are recorded in
+the design notes.
 
 What is still open is listed in [signoff/pending](signoff/pending).
 The design notes ([doc/design_notes.rst](doc/design_notes.rst)) give the bias figures, the
