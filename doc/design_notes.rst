@@ -70,8 +70,9 @@ Junction areas
 ~~~~~~~~~~~~~~
 
 The schematics leave as and ad at zero, so the kit's MOS subcircuits compute them from W
-and ng. The netlist expanded in a signoff sim run shows it, for example as = 10.6 um2 and
-ad = 7.6 um2 on M1 (ng = 4).
+and ng. The netlist expanded in a signoff sim run of the first cut showed it, for example
+as = 10.6 um2 and ad = 7.6 um2 on the first 40u/2.5u M1 (ng = 4). The extracted bias
+generator has the drawn junction areas of each finger instead.
 
 Noise by device group (R4)
 --------------------------
@@ -134,8 +135,9 @@ Floorplan (392 um by 98.5 um, 38,626 um2):
   (LU.b, 20 um) and no wide line on Metal3 to TopMetal2.
 
 ``signoff run signoff/kerbuf_bias.toml`` gives zero DRC errors, an LVS match, and
-bias_reference_supply met at every corner on the extracted netlist (212 devices, 2.52 pF
-of wiring capacitance). The extracted cell holds one device per finger, and each draws
+bias_reference_supply met at every corner on the extracted netlist. ``signoff extract
+signoff/kerbuf_bias.toml bias_generator`` on the same drawing gives 212 devices and
+2.52 pF of wiring capacitance. The extracted cell holds one device per finger, and each draws
 its own mismatch.
 
 Failures met while building
@@ -333,7 +335,9 @@ generator, before the layout was merged.
   and 326 to 443 uA from 0.3 to 3.0 V with the rated load (-25.9% and +0.5%).
 - RV2 (phase margin and UGF). signoff sim open_loop gives at least 67.9 deg (fast_cold,
   code 3) and at least 7.72 MHz (slow_hot, code 8) at every corner and both codes.
-  With the RV1 change alone it gave 64.4 deg and 6.03 MHz.
+  With the RV1 change alone it gave 64.4 deg and 6.03 MHz. Since the bench also runs at
+  the switch centre (C1 of the design review), the CI run of c01e192 gives 65.3 deg at
+  fast_cold, code 3, still above the aim of 60 deg.
 
 The sizes were found with scratch sweeps on edited copies of the netlists, run with the
 project's bench decks but not through signoff. They showed that more summing current and
@@ -349,10 +353,11 @@ Benches at the trimmed code
 Every amplifier bench runs at code 8 and at the code that the trim procedure picks from a
 simulated tester measurement of the same process and mismatch sample, and the worse
 figure counts (kerbuf.coded_bench). The trim procedure picks code 8 at tt, 12 at ss and
-3 at ff. For example, from signoff sim open_loop at slow_hot: 91.70 dB, 5.46 MHz and
-68.2 deg at code 8, and 91.93 dB, 6.00 MHz and 69.0 deg at code 12; at fast_cold:
-94.40 dB, 8.21 MHz and 57.3 deg at code 8, and 92.60 dB, 7.32 MHz and 57.2 deg at code 3.
-The gain at slow_hot keeps more than 19 dB of margin at both codes.
+3 at ff. For example, from the open_loop bench of the ``signoff run`` in .ci/run on a
+clean clone of commit c01e192 (extracted bias generator, schematic stages): at slow_hot
+94.57 dB, 7.84 MHz and 80.3 deg at code 8, and 95.01 dB, 8.70 MHz and 80.9 deg at
+code 12; at fast_cold 99.43 dB, 11.20 MHz and 65.4 deg at code 8, and 97.74 dB, 9.80 MHz
+and 65.3 deg at code 3.
 
 Crossings
 ---------

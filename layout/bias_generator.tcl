@@ -161,37 +161,31 @@ set unit_pitch [expr {4 * 7.88 + 0.3 + 1.0}]
 set finger_pitch [expr {7.88 + 0.3 + 1.0}]
 set yref 16.595
 set x 4.0
-proc next_unit {} {
-    global x unit_pitch
-    set c [expr {$x + $unit_pitch / 2 - 0.5}]
-    set x [expr {$x + $unit_pitch}]
+# centre of the next device along the row, 1 um of space after the last one
+proc next {pitch} {
+    global x
+    set c [expr {$x + $pitch / 2 - 0.5}]
+    set x [expr {$x + $pitch}]
     return $c
 }
-proc next_finger {} {
-    global x finger_pitch
-    set c [expr {$x + $finger_pitch / 2 - 0.5}]
-    set x [expr {$x + $finger_pitch}]
-    return $c
-}
-mos xdl nmos 30 7.5 1 [next_finger] $yref vss vss vss tie
-mos xmk1 nmos 30 7.5 4 [next_unit] $yref k1 vss vbn
-mos xmk2 nmos 30 7.5 4 [next_unit] $yref k2 vss vbn
-mos xm2a nmos 30 7.5 4 [next_unit] $yref n2 rs_top vbn
-mos xm2b nmos 30 7.5 4 [next_unit] $yref n2 rs_top vbn
-set core_left $x
+mos xdl nmos 30 7.5 1 [next $finger_pitch] $yref vss vss vss tie
+mos xmk1 nmos 30 7.5 4 [next $unit_pitch] $yref k1 vss vbn
+mos xmk2 nmos 30 7.5 4 [next $unit_pitch] $yref k2 vss vbn
+mos xm2a nmos 30 7.5 4 [next $unit_pitch] $yref n2 rs_top vbn
+mos xm2b nmos 30 7.5 4 [next $unit_pitch] $yref n2 rs_top vbn
 foreach {name d s g} {
     xmon1 gm_drain vss gm_gate  xm1a vbn vss vbn  xm1b vbn vss vbn  xmon2 gm_drain vss gm_gate
     xmon3 vss gm_drain gm_gate  xm1c vss vbn vbn  xm1d vss vbn vbn  xmon4 vss gm_drain gm_gate
 } {
-    mos $name nmos 30 7.5 1 [next_finger] $yref $d $s $g
+    mos $name nmos 30 7.5 1 [next $finger_pitch] $yref $d $s $g
 }
 set core_right $x
-mos xm2c nmos 30 7.5 4 [next_unit] $yref n2 rs_top vbn
-mos xm2d nmos 30 7.5 4 [next_unit] $yref n2 rs_top vbn
-mos xmk3 nmos 30 7.5 4 [next_unit] $yref k3 vss vbn
-mos xmk4 nmos 30 7.5 4 [next_unit] $yref k4 vss vbn
-mos xmnb nmos 30 7.5 4 [next_unit] $yref vbpc vss vbn
-mos xdr nmos 30 7.5 1 [next_finger] $yref vss vss vss tie
+mos xm2c nmos 30 7.5 4 [next $unit_pitch] $yref n2 rs_top vbn
+mos xm2d nmos 30 7.5 4 [next $unit_pitch] $yref n2 rs_top vbn
+mos xmk3 nmos 30 7.5 4 [next $unit_pitch] $yref k3 vss vbn
+mos xmk4 nmos 30 7.5 4 [next $unit_pitch] $yref k4 vss vbn
+mos xmnb nmos 30 7.5 4 [next $unit_pitch] $yref vbpc vss vbn
+mos xdr nmos 30 7.5 1 [next $finger_pitch] $yref vss vss vss tie
 set row_right $x
 
 # R_S ARRAY: fixed part, fifteen units between two dummies, switches above
