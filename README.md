@@ -49,7 +49,9 @@ the design notes.
 ## Results
 
 These figures are from the `signoff run` inside `.ci/run` on a clean clone of commit
-c01e192 (2026-12-25), which took 10 min 16 s on 8 cores. signoff/kerbuf.toml ended
+c01e192 (2026-12-25), which took 10 min 16 s on 8 cores. A second run on commit 425f36f,
+after a clean-up of the layout script that leaves the drawing the same, gave the same
+figures in 9 min 43 s. signoff/kerbuf.toml ended
 SIGNOFF OPEN: 13 of 14 spec items were met, and model_noise is open because the model is
 not built yet. signoff/kerbuf_bias.toml ended SIGNOFF PASS. Every amplifier figure
 simulates the extracted bias generator, with the input and output stages as schematics;
