@@ -6,7 +6,7 @@ PYTHON ?= python3
 XSCHEM := PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layout rules check test signoff crossings clean
+.PHONY: all netlists layout rules check test signoff crossings compare clean
 
 all: netlists layout
 
@@ -33,6 +33,20 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p $(HOME)/.xschem build/netlist
 	$(XSCHEM) -o $(CURDIR)/build/netlist -N $*.spice $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# outside CI: each netlist against the one built from the schematics of COMPARE_BASE, the
+# last commit before the schematics were redrawn
+COMPARE_BASE ?= 7bd0cd0
+
+compare: netlists
+	@rm -rf build/compare
+	@mkdir -p build/compare
+	@for cell in $(CELLS); do \
+	    git show $(COMPARE_BASE):cells/$$cell.sch > build/compare/$$cell.sch || exit 1; \
+	    $(XSCHEM) -o $(CURDIR)/build/compare -N $$cell.spice $(CURDIR)/build/compare/$$cell.sch || exit 1; \
+	    grep -qi "^\.subckt $$cell " build/compare/$$cell.spice || { echo "no .subckt $$cell in build/compare"; exit 1; }; \
+	done
+	$(PYTHON) -m kerbuf.compare build/compare build/netlist $(CELLS)
 
 test:
 	$(PYTHON) -m pytest -q tests
