@@ -43,10 +43,11 @@ def set_code(code):
     return [f"alter etrim{bit} gain={level}" for bit, level in zip((3, 2, 1, 0), bits(code))]
 
 
-def deck(header, cells, ports, m1_probe):
+def deck(header, cells, ports, m1_probe, first=()):
     """The tester's 16 x 2 monitor points, then M1's gm everywhere (tester points only if m1_probe is None).
 
     m1_probe is an ngspice expression, the sum of the gm of every finger device of M1.
+    first holds control lines to run before the tester's, at the corner's own temperature.
     """
     nets = " ".join(ports)
     lines = [
@@ -69,6 +70,7 @@ def deck(header, cells, ports, m1_probe):
         ".control",
         "set num_threads=1",
         "set numdgt=12",
+        *first,
         f"option temp={TESTER_TEMP}",
         f"alter vsupply dc={TESTER_VDD}",
     ]
