@@ -6,7 +6,7 @@ PYTHON ?= python3
 XSCHEM := PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layout rules check test signoff crossings compare clean
+.PHONY: all netlists layout rules check test signoff crossings compare curves clean
 
 all: netlists layout
 
@@ -72,6 +72,10 @@ JOBS ?= 4
 
 crossings: netlists
 	$(PYTHON) -m kerbuf.crossings run --jobs $(JOBS)
+
+# outside CI: the datasheet's typical curves, from signoff sim runs in build/curves
+curves: netlists layout
+	$(PYTHON) -m kerbuf.curves
 
 clean:
 	rm -rf build

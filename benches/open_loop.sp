@@ -95,6 +95,16 @@ foreach cm 0.3 $edge_low $edge_centre $middle $edge_high $top
   * no plot of this point is left for a failed run at the next point to read
   destroy all
 end
+* loop gain curve at mid-supply for the datasheet
+alter vsource dc=$middle
+ac dec 20 1 1G
+let loop = -v(out) / v(inn)
+let loop_db = db(loop)
+let phase = 180 / pi * cph(loop)
+let phase = phase - 360 * floor((phase[0] + 180) / 360)
+wrdata curve_open_loop.txt loop_db phase
+destroy all
+
 if $failed = 1
   echo "error: a measure failed; no figure printed"
 else

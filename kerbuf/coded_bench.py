@@ -16,6 +16,7 @@ import argparse
 import os
 import re
 import shlex
+import shutil
 import subprocess
 import sys
 
@@ -99,7 +100,15 @@ def run_code(folder, text, code, header, cells, post):
         if result.returncode != 0:
             raise CodedBenchError(f"post step at code {code} failed: {result.stderr.strip()}")
         found.update(figures(result.stdout))
+    keep_data(folder, code)
     return found
+
+
+def keep_data(folder, code):
+    """Copy the run's data files to codeN_NAME, because the run at the other code overwrites them."""
+    for name in sorted(os.listdir(folder)):
+        if (name.endswith(".dat") or name.startswith("curve_")) and not name.startswith("code"):
+            shutil.copyfile(os.path.join(folder, name), os.path.join(folder, f"code{code}_{name}"))
 
 
 def main(argv=None):

@@ -65,3 +65,17 @@ def test_figures_read_only_name_equals_number():
 def test_bad_rule_fails():
     with pytest.raises(coded_bench.CodedBenchError, match="NAME:RULE"):
         coded_bench.parse_rules(["gain_db:lowest"])
+
+
+def test_data_files_are_kept_for_each_code(tmp_path):
+    (tmp_path / "step.dat").write_text("1 2\n")
+    (tmp_path / "curve_open_loop.txt").write_text("3 4\n")
+    (tmp_path / "code8.log").write_text("log\n")
+    coded_bench.keep_data(str(tmp_path), 8)
+    (tmp_path / "step.dat").write_text("5 6\n")
+    coded_bench.keep_data(str(tmp_path), 11)
+    assert (tmp_path / "code8_step.dat").read_text() == "1 2\n"
+    assert (tmp_path / "code11_step.dat").read_text() == "5 6\n"
+    assert (tmp_path / "code8_curve_open_loop.txt").exists()
+    assert not (tmp_path / "code11_code8_step.dat").exists()
+    assert not (tmp_path / "code8_code8.log").exists()
