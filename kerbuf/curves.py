@@ -147,14 +147,21 @@ def plot_step():
     path = run_folder("typical", "step", "tt")
     code = shipped_code(path)
     time, (source, out) = wrdata(os.path.join(path, f"code{code}_step.dat"), 2)
-    figure, axis = plt.subplots(figsize=(6.4, 4.0))
-    axis.plot(time * 1e6, source, label="source", linewidth=0.8)
-    axis.plot(time * 1e6, out, label="out")
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("voltage (V)")
-    axis.set_title(f"1 V step in unity gain, tt, code {code}, 50 pF || 2 kOhm")
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=8)
+    figure, (whole, edge) = plt.subplots(1, 2, figsize=(8.0, 3.6))
+    for axis in (whole, edge):
+        axis.plot(time * 1e6, source, label="source", linewidth=0.8)
+        axis.plot(time * 1e6, out, label="out")
+        axis.set_xlabel("time (us)")
+        axis.grid(True, linewidth=0.3)
+    rising = numpy.flatnonzero(source > source[0] + 0.5)
+    if rising.size == 0:
+        raise CurveError("the step run holds no rising edge")
+    start = time[rising[0]] * 1e6
+    edge.set_xlim(start - 0.2, start + 1.3)
+    whole.set_ylabel("voltage (V)")
+    whole.set_title(f"Steps in unity gain, tt, code {code}")
+    edge.set_title("first rising edge, 1 V")
+    whole.legend(fontsize=8)
     save(figure, "curve_step.png")
 
 
@@ -185,6 +192,8 @@ def plot_startup():
         axis.set_xlabel(f"time ({unit})")
         axis.set_ylabel("bias current (uA)")
         axis.set_title("1 us ramp" if bench == "startup_fast" else "1 ms ramp")
+        if bench == "startup_fast":
+            axis.set_xlim(0, 30)
         axis.grid(True, linewidth=0.3)
     save(figure, "curve_startup.png")
 
