@@ -140,6 +140,88 @@ signoff/kerbuf_bias.toml bias_generator`` on the same drawing gives 212 devices 
 2.52 pF of wiring capacitance. The extracted cell holds one device per finger, and each draws
 its own mismatch.
 
+Model of noise, offset and trim error
+-------------------------------------
+
+kerbuf/model.py holds the equations and kerbuf/model_bench.py (the ``model`` bench) feeds
+them from block runs at the corner being judged. The bench runs, in this order:
+
+- the bias generator alone, with kit diodes on its lines: the line currents at the
+  corner's supply and temperature (code 8), the tester's two monitor points at every code,
+  a third monitor point at code 8 for the gm curvature, and M1's gm at every code, supply
+  and temperature,
+- the input stage alone, fed with those line currents, its folding nodes held by voltage
+  sources at the voltages that the output stage run sets: its transconductance into the
+  sum of the four folding node currents at 100 kHz, the noise current of each device group
+  into that sum (.noise), and the gm, current and source resistor of each device whose
+  current reaches a folding node,
+- the output stage alone, fed with its line currents and with a stand-in for the input
+  stage that pushes the measured currents and transconductances into the folding nodes (a
+  loop closed at dc only, through an inductor): the noise of its own groups, referred to
+  the stand-in's input,
+- the whole amplifier at mid-supply and code 8, in unity gain from 1 kOhm into the rated
+  load, with .noise from 10 Hz to 1 MHz.
+
+The input and output stage runs are each made twice, the second time with the folding
+node voltages and currents of the first.
+
+Noise at 100 kHz
+~~~~~~~~~~~~~~~~
+
+The summing circuit adds each folding node current to the output with a weight of one,
+so each group's noise current density i_g is referred to the input by the input stage's
+transconductance G_m (both pairs):
+
+.. math::
+
+   v_n^2 = 4 k T R_{source} + \sum_g \left( \frac{i_g}{G_m} \right)^2
+
+with R_source the 1 kOhm source. The groups are the input pairs, the refill mirror, the input
+tails, switch and steering mirror, the summing sources with the top mirror and their
+degeneration resistors, the cascodes with the class-AB control and output pair, and the
+load. The bias generator's noise is left out, because the block runs feed the stages from
+ideal currents; its group gives 0.18 nV/rtHz at tt in the amplifier's own .noise, about
+0.02% of the total power.
+
+The agreement is close by construction: the block runs hold the same devices at nearly
+the same bias, and the model adds their noise as uncorrelated with unit weights. The row
+model_noise therefore checks those two assumptions, and that no group outside the model
+matters at 100 kHz.
+
+Offset before trim
+~~~~~~~~~~~~~~~~~~
+
+Each device k whose current reaches a folding node (both pairs, the refill copies MPFP
+and MPFN, the summing sources MNL and MNR and the top mirror MPL and MPR) adds a current
+error with
+
+.. math::
+
+   \sigma_{I,k}^2 = \frac{(g_{m,k}\,\sigma_{V_T,k})^2 + (I_k\,\sigma_{\beta,k})^2}{(1 + g_{m,k} R_k)^2},
+   \qquad \sigma_{V_{OS}}^2 = \frac{\sum_k \sigma_{I,k}^2}{G_m^2}
+
+where R_k is the source resistor (zero for the pairs), measured as its voltage over the
+device current. The Pelgrom terms are those of the kit's mismatch parameters, read from
+its mismatch file at run time: sigma of V_T is 7 mV um (NMOS) and 4.5 mV um (PMOS) over
+the root of W L, sigma of beta is 0.5% um and 0.4% um over the same root, and W and L each
+have 3 nm. The rppd mismatch of the source resistors is not modelled, and neither are the
+cascodes and the class-AB control.
+
+Trim error
+~~~~~~~~~~
+
+The trim model draws 20,000 samples with a fixed seed (7). Each sample scales the
+corner's monitor and M1 curves by a factor spread evenly, in log, over one trim step
+around the corner's own, picks the code nearest 100 uS on the scaled monitor curve as the
+trim procedure does, and multiplies M1's gm at that code by a normal monitor-to-M1 error.
+Its sigma comes from the Pelgrom terms of M1 and the monitor (each with its fingers
+summed), with the threshold term turned into a gm error by the gm curvature
+(dgm/dVgs)/gm from three monitor points 10 mV apart. The spread of each sample is M1's gm
+at the chosen code over the nine points of 3.0, 3.3 and 3.6 V and -40, 27 and 105 C,
+relative to 27 C and 3.3 V. trim_yield_pct is the share of samples within 3% of the
+target at 27 C and 3.3 V, and trim_spread_yield_pct the share within 8% at every supply
+and temperature point.
+
 Failures met while building
 ---------------------------
 
