@@ -31,10 +31,11 @@ extracted netlist. The input and output stages are not drawn yet.
         dn_p dn_n dp_p dp_n: the pairs' drain currents into the summing circuit
 ```
 
-- Leaf cells (xschem): [cells/bias_generator.sch](cells/bias_generator.sch) (written by
-  its generator [cells/bias_generator.py](cells/bias_generator.py)),
+- Leaf cells (xschem, drawn by hand as wired schematics):
+  [cells/bias_generator.sch](cells/bias_generator.sch),
   [cells/input_stage.sch](cells/input_stage.sch) and
   [cells/output_stage.sch](cells/output_stage.sch).
+- Symbol for users' schematics: [cells/kerbuf.sym](cells/kerbuf.sym).
 - Top level (hand-written SPICE, with estimated wire loads):
   [cells/kerbuf.spice](cells/kerbuf.spice).
 - Layout of the bias generator (Magic Tcl, the kit's device generators placed and wired
@@ -101,7 +102,9 @@ noise by device group and the failures met while building. The review table is i
   everything that failed is on the pending list.
 - ngspice 45, xschem, Magic 8.3, GNU make, and the IHP SG13G2 kit under `PDK_ROOT`
   (default `/opt/pdk`).
-- Python 3 with NumPy 2, pytest and the klayout module. `.ci/run` installs all three.
+- netgen, for `make compare` and its tests.
+- Python 3 with NumPy 2, pytest, matplotlib and the klayout module. `.ci/run` installs
+  all four.
 
 ## Commands
 
@@ -115,20 +118,26 @@ noise by device group and the failures met while building. The review table is i
 - `make netlists` builds the leaf netlists from the xschem sources in build/netlist.
 - `make layout` builds build/gds/bias_generator.gds; `make rules` measures LU.b and the
   wide-metal spacing on it (layout/check_rules.py).
+- `make compare` compares each leaf netlist with the one built from the schematics of an
+  earlier commit (COMPARE_BASE), by netgen and by every device's size parameters, and
+  fails on any difference.
+- `make curves` runs the benches behind the datasheet's typical curves with `signoff sim`
+  and draws them into doc/ (kerbuf/curves.py).
 - `make crossings` runs, outside CI, each block bench and the amplifier's open_loop,
   supply_sweep and startup_fast at the six crossing corners of
   crossings/kerbuf_crossings.toml, and writes build/crossings/results.md.
 
 ## Repository
 
-- `cells/`: the schematics, the generator of the bias generator schematic and its
-  helper, and the top level.
+- `cells/`: the schematics, the symbol and the top level.
 - `benches/`: one plain ngspice deck per figure group (bias_supply.sp is the drawn bias
   generator's own); `benches/blocks/`: each block's own bench, from when the block was
   designed.
 - `kerbuf/`: the trim procedure (`trim.py`), the trim bench, the coded bench (code 8 and
   the trimmed code), the measures of start-up time, settling time and noise by group,
-  and the crossings runner.
+  the model of noise, offset and trim error (`model.py`) with its bench
+  (`model_bench.py`), the schematic comparison, the datasheet curves and the crossings
+  runner.
 - `layout/`: the layout script of the bias generator, the EXTBlock step, the picture
   script and the rule measurement.
 - `signoff/`: the two configurations (kerbuf.toml for the amplifier, kerbuf_bias.toml for
