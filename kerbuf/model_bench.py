@@ -38,10 +38,10 @@ OUTPUT_GROUPS = [
 FOLDING = ("dn_p", "dn_n", "dp_p", "dp_n")
 FOLD_SIGN = {"dn_p": -1, "dn_n": 1, "dp_p": -1, "dp_n": 1}    # signal current adds in this sum
 
-# devices whose current reaches a folding node, with the net at their source resistor
-OFFSET_INPUT = {"mpp": None, "mpn": None, "mnp": None, "mnn": None, "mpfp": "refill_p", "mpfn": "refill_n"}
-OFFSET_OUTPUT = {"mpl": "top_degen_left", "mpr": "top_degen_right", "mnl": "bottom_degen_left",
-                 "mnr": "bottom_degen_right"}
+# devices whose current reaches a folding node; True where a source resistor to the rail may sit
+OFFSET_INPUT = {"mpp": False, "mpn": False, "mnp": False, "mnn": False, "mpfp": True, "mpfn": True}
+OFFSET_OUTPUT = {"mpl": True, "mpr": True, "mnl": True, "mnr": True}
+RAILS = {"sg13_hv_pmos": "vdd", "sg13_hv_nmos": "vss"}
 
 
 class ModelBenchError(RuntimeError):
@@ -104,13 +104,22 @@ def kit_mismatch(header):
 
 
 def kit_devices(text, cell):
-    """Every sg13_hv device of cell by its name without the x, as (model, width, length)."""
+    """Every sg13_hv device of cell by its name without the x, as (model, width, length, source net)."""
     _, body = netlist.subckt_body(text, cell)
     found = {}
     for kind in ("sg13_hv_nmos", "sg13_hv_pmos"):
         for device in netlist.devices(body, kind):
-            found[device.name[1:]] = (kind, device.width, device.length)
+            found[device.name[1:]] = (kind, device.width, device.length, device.source)
     return found
+
+
+def source_nets(devices, degenerated):
+    """Inner source nets of the devices that may have a source resistor (a source on the rail has none)."""
+    nets = {}
+    for name, (kind, _, _, source) in devices.items():
+        if degenerated[name] and source != RAILS[kind]:
+            nets[name] = source
+    return nets
 
 
 def monitor_fingers(text):
@@ -193,11 +202,11 @@ def input_deck(header, cells, lines, folding, devices):
              ".options method=gear reltol=1e-4 rshunt=1e12", ".control", "set num_threads=1", "op"]
     for node in FOLDING:
         text += echo(f"current_{node}", f"i(v{node})")
-    for name, (kind, _, _) in devices.items():
+    for name, (kind, _, _, _) in devices.items():
         text += echo(f"gm_{name}", device_probe("xinput", name, kind, "gm"))
         text += echo(f"id_{name}", f"abs({device_probe('xinput', name, kind, 'ids')})")
-    for net in ("refill_p", "refill_n"):
-        text += echo(f"v_{net}", f"v(xinput.{net})")
+    for name, net in source_nets(devices, OFFSET_INPUT).items():
+        text += echo(f"source_{name}", f"v(xinput.{net})")
     text += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"] + echo("gm_input", "real(v(fold))")
     for node in FOLDING:
         text += echo(f"transconductance_{node}", f"real(i(v{node}))")
@@ -208,7 +217,8 @@ def input_deck(header, cells, lines, folding, devices):
 
 def input_run(folder, header, cells, lines, folding, devices):
     names = ([f"current_{node}" for node in FOLDING] + [f"transconductance_{node}" for node in FOLDING]
-             + ["gm_input", "v_refill_p", "v_refill_n"] + [f"{q}_{name}" for name in devices for q in ("gm", "id")])
+             + ["gm_input"] + [f"source_{name}" for name in source_nets(devices, OFFSET_INPUT)]
+             + [f"{q}_{name}" for name in devices for q in ("gm", "id")])
     output = trim_bench.run_ngspice(folder, input_deck(header, cells, lines, folding, devices), "model_input")
     figures = read_figures(output, names)
     if figures["gm_input"] <= 0:
@@ -238,18 +248,19 @@ def output_deck(header, cells, lines, stage, devices):
     text += echo("out_offset", "v(out) - v(common)")
     for node in FOLDING:
         text += echo(f"v_{node}", f"v({node})")
-    for name, (kind, _, _) in devices.items():
+    for name, (kind, _, _, _) in devices.items():
         text += echo(f"gm_{name}", device_probe("xoutput", name, kind, "gm"))
         text += echo(f"id_{name}", f"abs({device_probe('xoutput', name, kind, 'ids')})")
-    for net in OFFSET_OUTPUT.values():
-        text += echo(f"v_{net}", f"v(xoutput.{net})")
+    for name, net in source_nets(devices, OFFSET_OUTPUT).items():
+        text += echo(f"source_{name}", f"v(xoutput.{net})")
     text += [f"noise v(out) vinput lin 1 {FREQUENCY:g} {FREQUENCY:g} 1", "print all > output_noise.txt",
              ".endc", ".end"]
     return "\n".join(text) + "\n"
 
 
 def output_run(folder, header, cells, lines, stage, devices):
-    names = (["out_offset"] + [f"v_{node}" for node in FOLDING] + [f"v_{net}" for net in OFFSET_OUTPUT.values()]
+    names = (["out_offset"] + [f"v_{node}" for node in FOLDING]
+             + [f"source_{name}" for name in source_nets(devices, OFFSET_OUTPUT)]
              + [f"{q}_{name}" for name in devices for q in ("gm", "id")])
     output = trim_bench.run_ngspice(folder, output_deck(header, cells, lines, stage, devices), "model_output")
     figures = read_figures(output, names)
@@ -308,20 +319,19 @@ def amplifier_run(folder, header, cells):
 
 # MODEL INPUTS
 
-def offset_devices(stage, output, devices, mismatch):
+def offset_devices(runs, devices, mismatch, vdd):
+    """Model devices for the offset, each with its source resistor measured as voltage over current.
+
+    runs maps each device name to the figures of the block run that holds it.
+    """
     found = []
-    for name, net in OFFSET_INPUT.items():
-        kind, width, length = devices[name]
+    for name, (kind, width, length, _) in devices.items():
+        figures = runs[name]
         resistance = 0.0
-        if net:
-            resistance = abs(stage[f"v_{net}"] - stage["vdd"]) / stage[f"id_{name}"]
-        found.append(model.Device(name, stage[f"gm_{name}"], stage[f"id_{name}"], width, length, resistance,
-                                  mismatch[kind]))
-    for name, net in OFFSET_OUTPUT.items():
-        kind, width, length = devices[name]
-        rail = output["vdd"] if kind == "sg13_hv_pmos" else 0.0
-        resistance = abs(output[f"v_{net}"] - rail) / output[f"id_{name}"]
-        found.append(model.Device(name, output[f"gm_{name}"], output[f"id_{name}"], width, length, resistance,
+        if f"source_{name}" in figures:
+            rail = vdd if RAILS[kind] == "vdd" else 0.0
+            resistance = abs(figures[f"source_{name}"] - rail) / figures[f"id_{name}"]
+        found.append(model.Device(name, figures[f"gm_{name}"], figures[f"id_{name}"], width, length, resistance,
                                   mismatch[kind]))
     return found
 
@@ -384,7 +394,6 @@ def main():
         stage = input_run(folder, header, cells, lines, {node: output[f"v_{node}"] for node in FOLDING},
                           stage_devices)
         output = output_run(folder, header, cells, lines, stage, summing_devices)
-        stage["vdd"] = output["vdd"] = vdd
 
         gm_input = stage["gm_input"]
         current_noise = group_noise(os.path.join(folder, "input_noise.txt"), INPUT_GROUPS,
@@ -394,8 +403,9 @@ def main():
         noise = model.input_noise(gm_input, current_noise, SOURCE_RESISTANCE, temp_c)
         transistors = amplifier_run(folder, header, cells)
 
-        offset = model.offset_sigma(gm_input, offset_devices(stage, output, {**stage_devices, **summing_devices},
-                                                            mismatch))
+        runs = {**{name: stage for name in stage_devices}, **{name: output for name in summing_devices}}
+        offset = model.offset_sigma(gm_input, offset_devices(runs, {**stage_devices, **summing_devices}, mismatch,
+                                                            vdd))
         monitor, reference, spread = trim_inputs(tester, m1_gm)
         write_curve(folder, monitor, reference)
         sigma = model.gm_sigma(*reference_devices(cells_text, m1, mismatch), curvature(lines))

@@ -131,33 +131,24 @@ def test_input_deck_sums_the_folding_currents_with_the_signal_signs():
 def test_source_resistance_of_a_degenerated_device():
     mismatch = {"sg13_hv_pmos": model_bench.model.Mismatch(0.0045, 0.004, 3e-9, 3e-9),
                 "sg13_hv_nmos": model_bench.model.Mismatch(0.007, 0.005, 3e-9, 3e-9)}
-    stage = {"vdd": 3.3, "v_refill_p": 3.2, "v_refill_n": 3.1}
-    output = {"vdd": 3.3, "v_top_degen_left": 3.25, "v_top_degen_right": 3.2, "v_bottom_degen_left": 0.1,
-              "v_bottom_degen_right": 0.2}
+    figures = {"source_mpfp": 3.2, "source_mpl": 3.25, "source_mnr": 0.2}
     devices = {}
-    for name in list(model_bench.OFFSET_INPUT) + list(model_bench.OFFSET_OUTPUT):
-        stage[f"gm_{name}"] = output[f"gm_{name}"] = 1e-4
-        stage[f"id_{name}"] = output[f"id_{name}"] = 1e-5
+    for name in ("mpp", "mpfp", "mpl", "mnr", "mnl"):
+        figures[f"gm_{name}"] = 1e-4
+        figures[f"id_{name}"] = 1e-5
         kind = "sg13_hv_pmos" if name.startswith("mp") else "sg13_hv_nmos"
-        devices[name] = (kind, 10e-6, 1e-6)
-    found = {device.name: device for device in model_bench.offset_devices(stage, output, devices, mismatch)}
+        devices[name] = (kind, 10e-6, 1e-6, "net")
+    runs = {name: figures for name in devices}
+    found = {device.name: device for device in model_bench.offset_devices(runs, devices, mismatch, 3.3)}
     assert found["mpp"].degeneration == 0.0
     assert found["mpfp"].degeneration == pytest.approx(10e3)
-    assert found["mpfn"].degeneration == pytest.approx(20e3)
     assert found["mpl"].degeneration == pytest.approx(5e3)
     assert found["mnr"].degeneration == pytest.approx(20e3)
+    assert found["mnl"].degeneration == 0.0
 
 
-def test_trim_inputs_from_tester_points_and_m1():
-    tester = []
-    for code in range(16):
-        gm = 80e-6 + code * 2e-6
-        tester += [(code, 0.01, 1e-5 + gm * 0.01), (code, -0.01, 1e-5 - gm * 0.01)]
-    m1 = {(code, float(temp), float(vdd)): (81e-6 + code * 2e-6) * (1 + (temp - 27) * 1e-4)
-          for code in range(16) for temp in (-40, 27, 105) for vdd in (3.0, 3.3, 3.6)}
-    monitor, reference, spread = model_bench.trim_inputs(tester, m1)
-    assert monitor[3] == pytest.approx(86e-6)
-    assert reference[3] == pytest.approx(87e-6)
-    assert max(spread[3]) == pytest.approx(1 + 78e-4)
-    assert min(spread[3]) == pytest.approx(1 - 67e-4)
-    assert len(spread[3]) == 9
+def test_source_nets_skip_pairs_and_rails():
+    devices = {"mpp": ("sg13_hv_pmos", 1e-6, 1e-6, "tail_p"), "mpl": ("sg13_hv_pmos", 1e-6, 1e-6, "top_degen_left"),
+               "mpr": ("sg13_hv_pmos", 1e-6, 1e-6, "vdd"), "mnl": ("sg13_hv_nmos", 1e-6, 1e-6, "vss")}
+    degenerated = {"mpp": False, "mpl": True, "mpr": True, "mnl": True}
+    assert model_bench.source_nets(devices, degenerated) == {"mpl": "top_degen_left"}
