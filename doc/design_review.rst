@@ -243,3 +243,63 @@ ends the refill carries under 0.1 uA (0.3 V) or matches the PMOS half-current wi
 -2.8% to +7.9% (vdd - 0.3 V); no device is below vdsat at any corner and code (thinnest
 MOP, 10 mV at fast_hot); the whole amplifier starts after a 1 us supply ramp at slow_cold,
 slow_hot and fast_cold; power at tt is 2.46 mW.
+
+Model, drawn schematics and datasheet
+-------------------------------------
+
+Failing cases met while building the model, redrawing the three schematics and drawing the
+datasheet's curves. None of this work changes the circuit: every netlist is the same as
+before (``make compare``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - netgen with the kit's setup reports a match when a device's ng changes (40 to 20
+       fingers on MOP, tried on the output stage netlist), and ends with "Circuits match
+       uniquely" even when a width or a wire load differs.
+     - moderate
+     - ``make compare`` reads the whole report and fails on any property error, and also
+       compares every device's w, l, ng, m, b and value between the two netlists.
+     - tests/test_compare.py (a width, a finger count, a connection and a wire load
+       changed)
+   * - D2
+     - The model bench first named the nets at the source resistors of the summing mirror.
+       With the resistors left out, as in the planted fault, those nets vanish and the
+       bench could not run, so the fault could not be shown to move the model.
+     - minor
+     - The bench takes each device's source net from the netlist, and a source on its
+       rail has no resistor.
+     - tests/test_model_bench.py; the fault's model figures in the design notes
+   * - D3
+     - At fast_cold the open-loop phase at mid-supply starts at -180 deg and rises to
+       -90 deg by about 300 Hz, in the amplifier (open_loop bench, both codes) and in the
+       output stage alone (the model bench's output stage run with an ac sweep, a scratch
+       run). The output stage's dc gain is inverted there, a right-half-plane pole near
+       30 Hz from an inner loop with a gain just above one.
+     - minor
+     - None. In unity gain the loop is stable (one counter-clockwise encirclement for
+       the one open-loop pole in the right half-plane). A scratch step run at fast_cold
+       and tt that drives the input to vss and to vdd for 5 us each recovers to
+       mid-supply within 1 us. The cause in the output stage was not traced.
+     - step_settling and follow at every corner; the open-loop curve of the datasheet
+   * - D4
+     - The model feeds the stages from ideal currents, so the bias generator's noise is
+       not in it. Its group gives 0.18 nV/rtHz at tt in the amplifier's own .noise.
+     - minor
+     - None; it is under 0.1% of the noise power.
+     - model_noise at every corner
+   * - D5
+     - xschem exits with status 10 after writing a good netlist of a user's sheet that
+       holds the kerbuf symbol and no ports (the leaf cells exit with 0), and without a
+       message, so its status cannot tell a failed netlist from a good one.
+     - minor
+     - The symbol test reads the netlist itself, as the Makefile's netlist rule already
+       does.
+     - tests/test_symbol.py
