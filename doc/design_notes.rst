@@ -222,6 +222,33 @@ relative to 27 C and 3.3 V. trim_yield_pct is the share of samples within 3% of 
 target at 27 C and 3.3 V, and trim_spread_yield_pct the share within 8% at every supply
 and temperature point.
 
+Planted fault on the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fault summing_mirror_without_degeneration (tests/faults) leaves out RTL and RTR, so
+the sources of the top summing mirror MPL and MPR sit on vdd. Its currents stay the same
+(42.54 uA in MPL with and without the fault), while its gm is no longer divided by
+1 + gm R. Runs: ``signoff sim signoff/kerbuf.toml model noise --corner tt,slow_hot`` on
+commit fd24084 and on a copy of it with the patch applied, with the extracted bias
+generator and the stages as schematics.
+
+===============================  =============  ==========
+figure                           without fault  with fault
+===============================  =============  ==========
+vn_100k_nv_model, tt             13.67          15.78
+model_summing_sources_nv, tt     9.45           12.31
+vos_sigma_mv_model, tt           0.62           0.93
+noise_error_db, tt               0.0015         0.0000
+vn_100k_nv (noise bench), tt     13.75          16.02
+vn_100k_nv (noise bench),        16.61          19.45
+slow_hot
+===============================  =============  ==========
+
+The model's noise at tt rises by 2.11 nV/rtHz (1.25 dB) and its offset sigma by 0.31 mV.
+The input_noise row fails at slow_hot (19.45 against 18), which is how the fault is
+caught. The two noise bench figures without the fault are those of the CI run on commit
+c01e192.
+
 Failures met while building
 ---------------------------
 
@@ -477,9 +504,15 @@ Input stage: total gm over the common mode
     21.5% spread at tt against the architecture's aim of 10% (see above). Listed in
     signoff/pending (input_gm_flatness).
 
+Output stage: inverted open-loop gain at low frequency at fast_cold
+    The open-loop phase at mid-supply starts at -180 deg at fast_cold and reaches -90 deg
+    near 300 Hz (datasheet curve, open_loop bench at both codes). The same shape shows in
+    the output stage alone, so an inner loop there has a gain just above one at that
+    corner. The unity-gain loop is stable, and a scratch step run that drives the input
+    to both rails for 5 us recovers within 1 us at fast_cold. The loop was not traced
+    (case D3 of the design review).
+
 Not yet done
 ------------
 
-The model of offset, noise and trim error, its agreement row and its circuit fault, and
-the datasheet are not built yet (see signoff/pending). The input and output stages are
-not drawn.
+The input and output stages are not drawn.
