@@ -4,207 +4,261 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 60 0 0 {name=p2 lab=vss}
-C {iopin.sym} -400 120 0 0 {name=p3 lab=inp}
-C {iopin.sym} -400 180 0 0 {name=p4 lab=inn}
-C {iopin.sym} -400 240 0 0 {name=p5 lab=isnk_in}
-C {iopin.sym} -400 300 0 0 {name=p6 lab=isrc_in}
-C {iopin.sym} -400 360 0 0 {name=p7 lab=dn_p}
-C {iopin.sym} -400 420 0 0 {name=p8 lab=dn_n}
-C {iopin.sym} -400 480 0 0 {name=p9 lab=dp_p}
-C {iopin.sym} -400 540 0 0 {name=p10 lab=dp_n}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPD l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 2 0 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=isnk_in}
-C {lab_pin.sym} 20 30 2 0 {name=l3 sig_type=std_logic lab=isnk_in}
-C {lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=vdd}
-T {one tail unit as diode, 7 uA} 60 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MPT1 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 2 0 {name=l5 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=isnk_in}
-C {lab_pin.sym} 320 30 2 0 {name=l7 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} 320 0 2 0 {name=l8 sig_type=std_logic lab=vdd}
-T {7 units for 49 uA, Vdsat 0.15 V at slow_hot} 360 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MPT2 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 2 0 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=isnk_in}
-C {lab_pin.sym} 620 30 2 0 {name=l11 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} 620 0 2 0 {name=l12 sig_type=std_logic lab=vdd}
-T {tail unit, as MPT1} 660 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MPT3 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 2 0 {name=l13 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=isnk_in}
-C {lab_pin.sym} 920 30 2 0 {name=l15 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} 920 0 2 0 {name=l16 sig_type=std_logic lab=vdd}
-T {tail unit, as MPT1} 960 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MPT4 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 2 0 {name=l17 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=isnk_in}
-C {lab_pin.sym} 1220 30 2 0 {name=l19 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} 1220 0 2 0 {name=l20 sig_type=std_logic lab=vdd}
-T {tail unit, as MPT1} 1260 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=MPT5 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -30 2 0 {name=l21 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1480 0 0 0 {name=l22 sig_type=std_logic lab=isnk_in}
-C {lab_pin.sym} 1520 30 2 0 {name=l23 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} 1520 0 2 0 {name=l24 sig_type=std_logic lab=vdd}
-T {tail unit, as MPT1} 1560 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MPT6 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -30 2 0 {name=l25 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1780 0 0 0 {name=l26 sig_type=std_logic lab=isnk_in}
-C {lab_pin.sym} 1820 30 2 0 {name=l27 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} 1820 0 2 0 {name=l28 sig_type=std_logic lab=vdd}
-T {tail unit, as MPT1} 1860 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MPT7 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 -30 2 0 {name=l29 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2080 0 0 0 {name=l30 sig_type=std_logic lab=isnk_in}
-C {lab_pin.sym} 2120 30 2 0 {name=l31 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} 2120 0 2 0 {name=l32 sig_type=std_logic lab=vdd}
-T {tail unit, as MPT1} 2160 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MPP l=1u w=250u ng=25 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 370 2 0 {name=l33 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} -20 400 0 0 {name=l34 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 20 430 2 0 {name=l35 sig_type=std_logic lab=dp_p}
-C {lab_pin.sym} 20 400 2 0 {name=l36 sig_type=std_logic lab=tail_p}
-T {250 um2, gm/I 16 at 25 uA} 60 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 400 0 0 {name=MPN l=1u w=250u ng=25 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 370 2 0 {name=l37 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} 280 400 0 0 {name=l38 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 320 430 2 0 {name=l39 sig_type=std_logic lab=dp_n}
-C {lab_pin.sym} 320 400 2 0 {name=l40 sig_type=std_logic lab=tail_p}
-T {matches MPP} 360 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 400 0 0 {name=MSW l=1u w=210u ng=21 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 370 2 0 {name=l41 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} 580 400 0 0 {name=l42 sig_type=std_logic lab=isrc_in}
-C {lab_pin.sym} 620 430 2 0 {name=l43 sig_type=std_logic lab=steer}
-C {lab_pin.sym} 620 400 2 0 {name=l44 sig_type=std_logic lab=tail_p}
-T {W/L 210, Vdsat 0.18 V at slow_hot} 660 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MNP l=3u w=190u ng=19 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 2 0 {name=l45 sig_type=std_logic lab=dn_p}
-C {lab_pin.sym} -20 800 0 0 {name=l46 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 20 830 2 0 {name=l47 sig_type=std_logic lab=tail_n}
-C {lab_pin.sym} 20 800 2 0 {name=l48 sig_type=std_logic lab=vss}
-T {570 um2, gm matches PMOS pair} 60 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 800 0 0 {name=MNN l=3u w=190u ng=19 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 770 2 0 {name=l49 sig_type=std_logic lab=dn_n}
-C {lab_pin.sym} 280 800 0 0 {name=l50 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 320 830 2 0 {name=l51 sig_type=std_logic lab=tail_n}
-C {lab_pin.sym} 320 800 2 0 {name=l52 sig_type=std_logic lab=vss}
-T {matches MNP} 360 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MND1 l=2u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 2 0 {name=l53 sig_type=std_logic lab=steer}
-C {lab_pin.sym} -20 1200 0 0 {name=l54 sig_type=std_logic lab=steer}
-C {lab_pin.sym} 20 1230 2 0 {name=l55 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1200 2 0 {name=l56 sig_type=std_logic lab=vss}
-T {4 input units, Vdsat 0.18 V at slow_hot} 60 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1200 0 0 {name=MND2 l=2u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1170 2 0 {name=l57 sig_type=std_logic lab=steer}
-C {lab_pin.sym} 280 1200 0 0 {name=l58 sig_type=std_logic lab=steer}
-C {lab_pin.sym} 320 1230 2 0 {name=l59 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 1200 2 0 {name=l60 sig_type=std_logic lab=vss}
-T {input unit, as MND1} 360 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1200 0 0 {name=MND3 l=2u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1170 2 0 {name=l61 sig_type=std_logic lab=steer}
-C {lab_pin.sym} 580 1200 0 0 {name=l62 sig_type=std_logic lab=steer}
-C {lab_pin.sym} 620 1230 2 0 {name=l63 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 1200 2 0 {name=l64 sig_type=std_logic lab=vss}
-T {input unit, as MND1} 660 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1200 0 0 {name=MND4 l=2u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1170 2 0 {name=l65 sig_type=std_logic lab=steer}
-C {lab_pin.sym} 880 1200 0 0 {name=l66 sig_type=std_logic lab=steer}
-C {lab_pin.sym} 920 1230 2 0 {name=l67 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 1200 2 0 {name=l68 sig_type=std_logic lab=vss}
-T {input unit, as MND1} 960 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=MNT1 l=2u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 2 0 {name=l69 sig_type=std_logic lab=tail_n}
-C {lab_pin.sym} 1180 1200 0 0 {name=l70 sig_type=std_logic lab=steer}
-C {lab_pin.sym} 1220 1230 2 0 {name=l71 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 1200 2 0 {name=l72 sig_type=std_logic lab=vss}
-T {4 output units, k = 1} 1260 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1200 0 0 {name=MNT2 l=2u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1170 2 0 {name=l73 sig_type=std_logic lab=tail_n}
-C {lab_pin.sym} 1480 1200 0 0 {name=l74 sig_type=std_logic lab=steer}
-C {lab_pin.sym} 1520 1230 2 0 {name=l75 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1520 1200 2 0 {name=l76 sig_type=std_logic lab=vss}
-T {output unit, as MNT1} 1560 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1200 0 0 {name=MNT3 l=2u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1170 2 0 {name=l77 sig_type=std_logic lab=tail_n}
-C {lab_pin.sym} 1780 1200 0 0 {name=l78 sig_type=std_logic lab=steer}
-C {lab_pin.sym} 1820 1230 2 0 {name=l79 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 1200 2 0 {name=l80 sig_type=std_logic lab=vss}
-T {output unit, as MNT1} 1860 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1200 0 0 {name=MNT4 l=2u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 1170 2 0 {name=l81 sig_type=std_logic lab=tail_n}
-C {lab_pin.sym} 2080 1200 0 0 {name=l82 sig_type=std_logic lab=steer}
-C {lab_pin.sym} 2120 1230 2 0 {name=l83 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 1200 2 0 {name=l84 sig_type=std_logic lab=vss}
-T {output unit, as MNT1} 2160 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MR1 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 2 0 {name=l85 sig_type=std_logic lab=isrc_in}
-C {lab_pin.sym} -20 1600 0 0 {name=l86 sig_type=std_logic lab=isrc_in}
-C {lab_pin.sym} 20 1630 2 0 {name=l87 sig_type=std_logic lab=ref_1}
-C {lab_pin.sym} 20 1600 2 0 {name=l88 sig_type=std_logic lab=vss}
-T {two weak-inversion diodes, Vref 1.46 V} 60 1530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1600 0 0 {name=MR2 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1570 2 0 {name=l89 sig_type=std_logic lab=ref_1}
-C {lab_pin.sym} 280 1600 0 0 {name=l90 sig_type=std_logic lab=ref_1}
-C {lab_pin.sym} 320 1630 2 0 {name=l91 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 1600 2 0 {name=l92 sig_type=std_logic lab=vss}
-T {lower diode, as MR1} 360 1530 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 2000 0 0 {name=Cw_tail_p value=12f m=1}
-C {lab_pin.sym} 0 1970 0 0 {name=l93 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} 0 2030 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {about 120 um of wire} 30 1930 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 2000 0 0 {name=Cw_tail_n value=10f m=1}
-C {lab_pin.sym} 300 1970 0 0 {name=l95 sig_type=std_logic lab=tail_n}
-C {lab_pin.sym} 300 2030 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {about 100 um of wire} 330 1930 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 2000 0 0 {name=Cw_steer value=15f m=1}
-C {lab_pin.sym} 600 1970 0 0 {name=l97 sig_type=std_logic lab=steer}
-C {lab_pin.sym} 600 2030 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {about 150 um of wire} 630 1930 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 2000 0 0 {name=Cw_isrc_in value=8f m=1}
-C {lab_pin.sym} 900 1970 0 0 {name=l99 sig_type=std_logic lab=isrc_in}
-C {lab_pin.sym} 900 2030 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {about 80 um of wire} 930 1930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2400 0 0 {name=MNF l=2u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2370 2 0 {name=l101 sig_type=std_logic lab=refill_gate}
-C {lab_pin.sym} -20 2400 0 0 {name=l102 sig_type=std_logic lab=steer}
-C {lab_pin.sym} 20 2430 2 0 {name=l103 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 2400 2 0 {name=l104 sig_type=std_logic lab=vss}
-T {2 input units, half the steered current} 60 2330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 2400 0 0 {name=RF w=2u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 2370 0 0 {name=l105 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 300 2430 0 0 {name=l106 sig_type=std_logic lab=refill_top}
-T {25 kOhm, as RFP} 340 2330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 2400 0 0 {name=MPF l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 2370 2 0 {name=l107 sig_type=std_logic lab=refill_top}
-C {lab_pin.sym} 580 2400 0 0 {name=l108 sig_type=std_logic lab=refill_gate}
-C {lab_pin.sym} 620 2430 2 0 {name=l109 sig_type=std_logic lab=refill_gate}
-C {lab_pin.sym} 620 2400 2 0 {name=l110 sig_type=std_logic lab=vdd}
-T {refill mirror input} 660 2330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 2400 0 0 {name=RFP w=2u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 2370 0 0 {name=l111 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 900 2430 0 0 {name=l112 sig_type=std_logic lab=refill_p}
-T {25 kOhm, 0.6 V at tt, so its 4kT/R is all the refill adds} 940 2330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2400 0 0 {name=MPFP l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 2370 2 0 {name=l113 sig_type=std_logic lab=refill_p}
-C {lab_pin.sym} 1180 2400 0 0 {name=l114 sig_type=std_logic lab=refill_gate}
-C {lab_pin.sym} 1220 2430 2 0 {name=l115 sig_type=std_logic lab=dp_p}
-C {lab_pin.sym} 1220 2400 2 0 {name=l116 sig_type=std_logic lab=vdd}
-T {puts back into dp_p what the switch took from MPP} 1260 2330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 2400 0 0 {name=RFN w=2u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 2370 0 0 {name=l117 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1500 2430 0 0 {name=l118 sig_type=std_logic lab=refill_n}
-T {matched to RFP} 1540 2330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 2400 0 0 {name=MPFN l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 2370 2 0 {name=l119 sig_type=std_logic lab=refill_n}
-C {lab_pin.sym} 1780 2400 0 0 {name=l120 sig_type=std_logic lab=refill_gate}
-C {lab_pin.sym} 1820 2430 2 0 {name=l121 sig_type=std_logic lab=dp_n}
-C {lab_pin.sym} 1820 2400 2 0 {name=l122 sig_type=std_logic lab=vdd}
-T {matched to MPFP} 1860 2330 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 2000 0 0 {name=Cw_refill_gate value=10f m=1}
-C {lab_pin.sym} 1200 1970 0 0 {name=l123 sig_type=std_logic lab=refill_gate}
-C {lab_pin.sym} 1200 2030 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {about 100 um of wire} 1230 1930 0 0 0.2 0.2 {}
+C {iopin.sym} 0 0 2 0 {name=p1 lab=vdd}
+C {iopin.sym} 0 1170 2 0 {name=p2 lab=vss}
+C {iopin.sym} 0 600 2 0 {name=p3 lab=inp}
+C {iopin.sym} 0 640 2 0 {name=p4 lab=inn}
+C {iopin.sym} 0 180 2 0 {name=p5 lab=isnk_in}
+C {iopin.sym} 0 800 2 0 {name=p6 lab=isrc_in}
+C {iopin.sym} 2900 680 0 0 {name=p7 lab=dn_p}
+C {iopin.sym} 2900 720 0 0 {name=p8 lab=dn_n}
+C {iopin.sym} 2900 570 0 0 {name=p9 lab=dp_p}
+C {iopin.sym} 2900 530 0 0 {name=p10 lab=dp_n}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 100 0 0 {name=MPD l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 100 0 1 {name=MPT1 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 580 100 0 1 {name=MPT2 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 740 100 0 1 {name=MPT3 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 100 0 1 {name=MPT4 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1060 100 0 1 {name=MPT5 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1220 100 0 1 {name=MPT6 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 100 0 1 {name=MPT7 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1750 460 0 0 {name=MPP l=1u w=250u ng=25 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2030 460 0 1 {name=MPN l=1u w=250u ng=25 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 800 0 0 {name=MSW l=1u w=210u ng=21 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1750 800 0 0 {name=MNP l=3u w=190u ng=19 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2030 800 0 1 {name=MNN l=3u w=190u ng=19 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 1060 0 0 {name=MND1 l=2u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1110 1060 0 0 {name=MND2 l=2u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1060 0 0 {name=MND3 l=2u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1410 1060 0 0 {name=MND4 l=2u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1060 0 1 {name=MNT1 l=2u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1830 1060 0 1 {name=MNT2 l=2u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2060 1060 0 1 {name=MNT3 l=2u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2210 1060 0 1 {name=MNT4 l=2u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 900 0 0 {name=MR1 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 990 0 0 {name=MR2 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/capa.sym} 740 770 0 0 {name=Cw_tail_p value=12f m=1}
+C {devices/capa.sym} 1930 930 0 0 {name=Cw_tail_n value=10f m=1}
+C {devices/capa.sym} 800 1060 0 0 {name=Cw_steer value=15f m=1}
+C {devices/capa.sym} 390 860 0 0 {name=Cw_isrc_in value=8f m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2340 1060 0 0 {name=MNF l=2u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2260 210 0 1 {name=RF w=2u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2240 320 0 0 {name=MPF l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2460 130 0 1 {name=RFP w=2u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2480 320 0 1 {name=MPFP l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2700 50 0 1 {name=RFN w=2u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2720 320 0 1 {name=MPFN l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/capa.sym} 2500 1000 0 0 {name=Cw_refill_gate value=10f m=1}
+N 200 100 200 0 {}
+N 160 100 160 180 {}
+N 200 130 200 180 {}
+N 400 100 400 0 {}
+N 440 100 440 180 {}
+N 560 100 560 0 {}
+N 600 100 600 180 {}
+N 560 130 560 150 {}
+N 720 100 720 0 {}
+N 760 100 760 180 {}
+N 720 130 720 150 {}
+N 880 100 880 0 {}
+N 920 100 920 180 {}
+N 880 130 880 150 {}
+N 1040 100 1040 0 {}
+N 1080 100 1080 180 {}
+N 1040 130 1040 150 {}
+N 1200 100 1200 0 {}
+N 1240 100 1240 180 {}
+N 1200 130 1200 150 {}
+N 1360 100 1360 0 {}
+N 1400 100 1400 180 {}
+N 1360 130 1360 150 {}
+N 0 180 1400 180 {}
+N 400 150 1360 150 {}
+N 400 130 400 390 {}
+N 1770 460 1770 390 {}
+N 1770 490 1770 570 {}
+N 1770 570 2900 570 {}
+N 2010 460 2010 390 {}
+N 2010 490 2010 530 {}
+N 2010 530 2900 530 {}
+N 400 390 2010 390 {}
+N 0 600 1730 600 {}
+N 1730 460 1730 800 {}
+N 0 640 2050 640 {}
+N 2050 460 2050 800 {}
+N 1770 770 1770 680 {}
+N 1770 680 2900 680 {}
+N 1770 830 1770 870 {}
+N 2010 770 2010 720 {}
+N 2010 720 2900 720 {}
+N 2010 830 2010 870 {}
+N 1770 800 1780 800 {}
+N 1780 800 1780 760 {}
+N 1780 760 2000 760 {}
+N 2000 760 2000 800 {}
+N 2000 800 2010 800 {}
+N 1890 760 1890 1170 {}
+N 580 800 580 390 {}
+N 580 830 580 1000 {}
+N 0 800 540 800 {}
+N 580 740 740 740 {}
+N 740 800 740 1170 {}
+N 220 870 220 800 {}
+N 180 900 170 900 {}
+N 170 900 170 800 {}
+N 220 900 230 900 {}
+N 230 900 230 860 {}
+N 230 860 330 860 {}
+N 330 860 330 1170 {}
+N 220 930 220 960 {}
+N 180 990 170 990 {}
+N 170 990 170 950 {}
+N 170 950 220 950 {}
+N 220 990 220 1170 {}
+N 390 800 390 830 {}
+N 390 890 390 1170 {}
+N 980 1060 980 1170 {}
+N 980 1030 980 1000 {}
+N 940 1060 930 1060 {}
+N 930 1060 930 1000 {}
+N 1130 1060 1130 1170 {}
+N 1130 1030 1130 1000 {}
+N 1090 1060 1080 1060 {}
+N 1080 1060 1080 1000 {}
+N 1280 1060 1280 1170 {}
+N 1280 1030 1280 1000 {}
+N 1240 1060 1230 1060 {}
+N 1230 1060 1230 1000 {}
+N 1430 1060 1430 1170 {}
+N 1430 1030 1430 1000 {}
+N 1390 1060 1380 1060 {}
+N 1380 1060 1380 1000 {}
+N 1660 1060 1660 1170 {}
+N 1660 1030 1660 870 {}
+N 1700 1060 1710 1060 {}
+N 1710 1060 1710 1000 {}
+N 1810 1060 1810 1170 {}
+N 1810 1030 1810 870 {}
+N 1850 1060 1860 1060 {}
+N 1860 1060 1860 1000 {}
+N 2040 1060 2040 1170 {}
+N 2040 1030 2040 870 {}
+N 2080 1060 2090 1060 {}
+N 2090 1060 2090 1000 {}
+N 2190 1060 2190 1170 {}
+N 2190 1030 2190 870 {}
+N 2230 1060 2240 1060 {}
+N 2240 1060 2240 1000 {}
+N 1660 870 2190 870 {}
+N 2360 1060 2360 1170 {}
+N 2320 1060 2310 1060 {}
+N 2310 1060 2310 1000 {}
+N 2360 1030 2360 970 {}
+N 2360 970 2500 970 {}
+N 580 1000 2310 1000 {}
+N 800 1000 800 1030 {}
+N 800 1090 800 1170 {}
+N 1930 870 1930 900 {}
+N 1930 960 1890 960 {}
+N 2500 1030 2500 1170 {}
+N 2260 0 2260 180 {}
+N 2260 240 2260 290 {}
+N 2460 0 2460 100 {}
+N 2460 160 2460 290 {}
+N 2700 0 2700 20 {}
+N 2700 80 2700 290 {}
+N 2260 320 2270 320 {}
+N 2270 320 2270 280 {}
+N 2270 280 2300 280 {}
+N 2300 280 2300 200 {}
+N 2460 320 2450 320 {}
+N 2450 320 2450 280 {}
+N 2450 280 2420 280 {}
+N 2420 280 2420 200 {}
+N 2700 320 2690 320 {}
+N 2690 320 2690 280 {}
+N 2690 280 2660 280 {}
+N 2660 280 2660 200 {}
+N 2300 200 2780 200 {}
+N 2780 200 2780 0 {}
+N 2220 320 2210 320 {}
+N 2210 320 2210 370 {}
+N 2210 370 2260 370 {}
+N 2260 370 2260 350 {}
+N 2260 370 2750 370 {}
+N 2500 320 2510 320 {}
+N 2510 320 2510 370 {}
+N 2740 320 2750 320 {}
+N 2750 320 2750 370 {}
+N 2460 350 2460 570 {}
+N 2700 350 2700 530 {}
+N 0 0 2780 0 {}
+N 0 1170 2500 1170 {}
+C {lab_pin.sym} 400 330 0 0 {name=l1 sig_type=std_logic lab=tail_p}
+C {lab_pin.sym} 170 950 0 0 {name=l2 sig_type=std_logic lab=ref_1}
+C {lab_pin.sym} 1660 870 0 0 {name=l3 sig_type=std_logic lab=tail_n}
+C {lab_pin.sym} 2360 970 0 0 {name=l4 sig_type=std_logic lab=refill_gate}
+C {lab_pin.sym} 580 1000 0 0 {name=l5 sig_type=std_logic lab=steer}
+C {lab_pin.sym} 2260 270 0 0 {name=l6 sig_type=std_logic lab=refill_top}
+C {lab_pin.sym} 2460 240 2 0 {name=l7 sig_type=std_logic lab=refill_p}
+C {lab_pin.sym} 2700 240 2 0 {name=l8 sig_type=std_logic lab=refill_n}
+C {lab_pin.sym} 2210 370 0 0 {name=l9 sig_type=std_logic lab=refill_gate}
+T {kerbuf input stage} -100 -90 0 0 0.2 0.2 {}
+T {one tail unit as
+diode, 7 uA} 210 10 0 0 0.2 0.2 {}
+T {7 units for 49 uA,
+Vdsat 0.15 V at
+slow_hot} 410 10 0 0 0.2 0.2 {}
+T {tail unit, as MPT1} 570 30 0 0 0.2 0.2 {}
+T {tail unit, as MPT1} 730 30 0 0 0.2 0.2 {}
+T {tail unit, as MPT1} 890 30 0 0 0.2 0.2 {}
+T {tail unit, as MPT1} 1050 30 0 0 0.2 0.2 {}
+T {tail unit, as MPT1} 1210 30 0 0 0.2 0.2 {}
+T {tail unit, as MPT1} 1370 30 0 0 0.2 0.2 {}
+T {250 um2, gm/I 16 at 25 uA} 1550 410 0 0 0.2 0.2 {}
+T {matches MPP} 2070 480 0 0 0.2 0.2 {}
+T {570 um2, gm matches
+PMOS pair} 1560 760 0 0 0.2 0.2 {}
+T {matches MNP} 2070 830 0 0 0.2 0.2 {}
+T {W/L 210, Vdsat 0.18 V
+at slow_hot} 410 730 0 0 0.2 0.2 {}
+T {about 120 um of wire} 700 700 0 0 0.2 0.2 {}
+T {two weak-inversion
+diodes, Vref 1.46 V} 10 840 0 0 0.2 0.2 {}
+T {lower diode,
+as MR1} 10 980 0 0 0.2 0.2 {}
+T {about 80 um of wire} 400 910 0 0 0.2 0.2 {}
+T {4 input units,
+Vdsat 0.18 V at
+slow_hot} 990 1100 0 0 0.2 0.2 {}
+T {input unit,
+as MND1} 1140 1100 0 0 0.2 0.2 {}
+T {input unit,
+as MND1} 1290 1100 0 0 0.2 0.2 {}
+T {input unit,
+as MND1} 1440 1100 0 0 0.2 0.2 {}
+T {4 output units,
+k = 1} 1550 1100 0 0 0.2 0.2 {}
+T {output unit,
+as MNT1} 1700 1100 0 0 0.2 0.2 {}
+T {output unit,
+as MNT1} 1930 1100 0 0 0.2 0.2 {}
+T {output unit,
+as MNT1} 2080 1100 0 0 0.2 0.2 {}
+T {2 input units,
+half the steered
+current} 2370 1100 0 0 0.2 0.2 {}
+T {about 150 um of wire} 810 1110 0 0 0.2 0.2 {}
+T {about 100 um
+of wire} 1950 950 0 0 0.2 0.2 {}
+T {about 100 um of wire} 2520 1050 0 0 0.2 0.2 {}
+T {25 kOhm,
+as RFP} 2310 220 0 0 0.2 0.2 {}
+T {25 kOhm, 0.6 V at tt,
+so its 4kT/R is all
+the refill adds} 2490 100 0 0 0.2 0.2 {}
+T {matched to RFP} 2790 30 0 0 0.2 0.2 {}
+T {refill mirror input} 2220 380 0 0 0.2 0.2 {}
+T {puts back into dp_p what
+the switch took from MPP} 2470 380 0 0 0.2 0.2 {}
+T {matched to MPFP} 2710 380 0 0 0.2 0.2 {}
