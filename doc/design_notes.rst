@@ -502,7 +502,29 @@ Open findings
 
 Input stage: total gm over the common mode
     21.5% spread at tt against the architecture's aim of 10% (see above). Listed in
-    signoff/pending (input_gm_flatness).
+    signoff/pending (input_gm_flatness). The total gm is flat at both ends (405 to
+    417 uS) and peaks at the centre of the current switch, where each pair carries half
+    the tail. With gm rising as the current to a power x, the peak over the ends is
+    2^(1-x) whatever the mirror ratio, because a ratio that equalises the ends scales both
+    halves of the centre alike. The measured peak of 1.19 (480 against 405 uS) gives x
+    of about 0.75, as expected of moderate inversion at the pairs' gm/Id of 16.3 /V
+    (PMOS) and 15.6 /V (NMOS). Meeting 10% needs x of at least 0.86, close to weak
+    inversion. Three attempts, each a scratch run of the input
+    stage block bench at tt on a copy of the schematic netlist with the change:
+
+    ==============================  ===============  ===============  ==========
+    attempt                         gm/Id P, N (/V)  total gm (uS)    spread
+    ==============================  ===============  ===============  ==========
+    as built                        16.3, 15.6       395 to 480       21.5%
+    pairs twice as wide             19.2, 19.4       477 to 554       16.1%
+    pairs four times as wide        21.6, 23.2       536 to 618       15.2%
+    NMOS pair at L = 1 um           16.3, 22.8       406 to 608       49.9%
+    ==============================  ===============  ===============  ==========
+
+    None was kept. Four times the width (a 1 mm PMOS pair device) still leaves 15.2%,
+    and a shorter NMOS pair unbalances the ends. The aim is out of reach with a current
+    switch as the gm control at this bias current; only another control (for example
+    one that takes current away near the switch centre) would meet it.
 
 Output stage: inverted open-loop gain at low frequency at fast_cold
     The open-loop phase at mid-supply starts at -180 deg at fast_cold and reaches -90 deg
