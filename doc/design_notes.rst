@@ -140,6 +140,18 @@ signoff/kerbuf_bias.toml bias_generator`` on the same drawing gives 212 devices 
 2.52 pF of wiring capacitance. The extracted cell holds one device per finger, and each draws
 its own mismatch.
 
+Schematics
+----------
+
+The three leaf cells are wired xschem drawings: vdd at the top and vss at the bottom,
+the signal from left to right, each mirror, pair and cascode drawn as such, with labels
+for the ports, the long bias lines and one name tag on each inner net that the benches
+probe. ``make compare`` on commit e3ec776 compares their netlists with those built from
+the earlier drawings of commit 7bd0cd0, by netgen with the kit's setup and by every
+device's size parameters. It gives "same circuit and sizes" for bias_generator,
+input_stage and output_stage; the netlists that xschem writes are also identical line
+for line apart from the path comment.
+
 Model of noise, offset and trim error
 -------------------------------------
 
