@@ -136,6 +136,17 @@ def device_probe(path, name, kind, quantity):
     return f"@n.{path}.x{name}.n{kind}[{quantity}]"
 
 
+def device_lines(path, devices, degenerated):
+    """Control lines printing gm and current of each device, and the voltage of its inner source net."""
+    lines = []
+    for name, (kind, _, _, _) in devices.items():
+        lines += echo(f"gm_{name}", device_probe(path, name, kind, "gm"))
+        lines += echo(f"id_{name}", f"abs({device_probe(path, name, kind, 'ids')})")
+    for name, net in source_nets(devices, degenerated).items():
+        lines += echo(f"source_{name}", f"v({path}.{net})")
+    return lines
+
+
 # BIAS GENERATOR
 
 def bias_deck(header, cells, ports, m1_probe, vdd):
@@ -202,11 +213,7 @@ def input_deck(header, cells, lines, folding, devices):
              ".options method=gear reltol=1e-4 rshunt=1e12", ".control", "set num_threads=1", "op"]
     for node in FOLDING:
         text += echo(f"current_{node}", f"i(v{node})")
-    for name, (kind, _, _, _) in devices.items():
-        text += echo(f"gm_{name}", device_probe("xinput", name, kind, "gm"))
-        text += echo(f"id_{name}", f"abs({device_probe('xinput', name, kind, 'ids')})")
-    for name, net in source_nets(devices, OFFSET_INPUT).items():
-        text += echo(f"source_{name}", f"v(xinput.{net})")
+    text += device_lines("xinput", devices, OFFSET_INPUT)
     text += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"] + echo("gm_input", "real(v(fold))")
     for node in FOLDING:
         text += echo(f"transconductance_{node}", f"real(i(v{node}))")
@@ -248,11 +255,7 @@ def output_deck(header, cells, lines, stage, devices):
     text += echo("out_offset", "v(out) - v(common)")
     for node in FOLDING:
         text += echo(f"v_{node}", f"v({node})")
-    for name, (kind, _, _, _) in devices.items():
-        text += echo(f"gm_{name}", device_probe("xoutput", name, kind, "gm"))
-        text += echo(f"id_{name}", f"abs({device_probe('xoutput', name, kind, 'ids')})")
-    for name, net in source_nets(devices, OFFSET_OUTPUT).items():
-        text += echo(f"source_{name}", f"v(xoutput.{net})")
+    text += device_lines("xoutput", devices, OFFSET_OUTPUT)
     text += [f"noise v(out) vinput lin 1 {FREQUENCY:g} {FREQUENCY:g} 1", "print all > output_noise.txt",
              ".endc", ".end"]
     return "\n".join(text) + "\n"
@@ -273,18 +276,8 @@ def group_noise(path, groups, scale):
     """Root-sum-square noise of each group in a block's .noise contributions, times scale."""
     with open(path) as handle:
         elements, inoise, onoise = noise_groups.parse(handle.read())
-    squares = {label: 0.0 for label, _ in groups}
-    for element, value in elements.items():
-        for label, pattern in groups:
-            if pattern.search(element):
-                squares[label] += value * value
-                break
-        else:
-            raise ModelBenchError(f"element {element} of {os.path.basename(path)} belongs to no group")
-    total = math.sqrt(sum(squares.values()))
-    if abs(total / onoise - 1) > noise_groups.AGREEMENT:
-        raise ModelBenchError(f"groups of {os.path.basename(path)} give {total:.4g}, ngspice {onoise:.4g}")
-    return {label: math.sqrt(square) * scale(inoise, onoise) for label, square in squares.items()}
+    factor = scale(inoise, onoise)
+    return {label: value * factor for label, value in noise_groups.rss(elements, onoise, groups).items()}
 
 
 # AMPLIFIER

@@ -57,13 +57,13 @@ def parse(text):
     return elements, values["inoise_spectrum"], values["onoise_spectrum"]
 
 
-def group(elements, inoise, onoise):
-    """Root-sum-square of each group, referred to the input, in nV/rtHz."""
-    if onoise <= 0 or inoise <= 0:
+def rss(elements, onoise, groups=GROUPS):
+    """Root-sum-square of each group at the output, once their total agrees with ngspice's."""
+    if onoise <= 0:
         raise NoiseGroupError("the noise totals must be positive")
-    squares = {label: 0.0 for label, _ in GROUPS}
+    squares = {label: 0.0 for label, _ in groups}
     for element, value in elements.items():
-        for label, pattern in GROUPS:
+        for label, pattern in groups:
             if pattern.search(element):
                 squares[label] += value * value
                 break
@@ -72,8 +72,15 @@ def group(elements, inoise, onoise):
     total = math.sqrt(sum(squares.values()))
     if abs(total / onoise - 1) > AGREEMENT:
         raise NoiseGroupError(f"groups give {total:.4g} V/rtHz at out, ngspice {onoise:.4g}")
+    return {label: math.sqrt(square) for label, square in squares.items()}
+
+
+def group(elements, inoise, onoise):
+    """Root-sum-square of each group, referred to the input, in nV/rtHz."""
+    if onoise <= 0 or inoise <= 0:
+        raise NoiseGroupError("the noise totals must be positive")
     scale = inoise / onoise * 1e9
-    return {label: math.sqrt(square) * scale for label, square in squares.items()}
+    return {label: value * scale for label, value in rss(elements, onoise).items()}
 
 
 def main():

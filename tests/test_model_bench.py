@@ -82,13 +82,13 @@ def test_group_noise_scale_is_applied():
 
 
 def test_element_outside_the_block_fails():
-    with pytest.raises(model_bench.ModelBenchError, match="no group"):
+    with pytest.raises(noise_groups.NoiseGroupError, match="no group"):
         model_bench.group_noise(os.path.join(CASES, "model_block_noise_stray.txt"), model_bench.INPUT_GROUPS,
                                 lambda inoise, onoise: 1.0)
 
 
 def test_groups_short_of_the_total_fail():
-    with pytest.raises(model_bench.ModelBenchError, match="ngspice"):
+    with pytest.raises(noise_groups.NoiseGroupError, match="ngspice"):
         model_bench.group_noise(os.path.join(CASES, "model_block_noise_short.txt"), model_bench.INPUT_GROUPS,
                                 lambda inoise, onoise: 1.0)
 
