@@ -1,14 +1,4 @@
-"""Model bench: block runs at the corner, the model fed from them, and the amplifier's own .noise.
-
-The bias generator runs first and gives the bias line currents, the tester's monitor
-curve and M1's gm at every code, supply and temperature. The input stage runs with those
-currents and its folding nodes held, and gives its transconductance and the noise current
-of each device group into the folding nodes. The output stage runs with the input stage's
-currents and transconductance in its place, and gives the noise of its own groups. The
-input stage runs a second time with the folding node voltages that the output stage sets.
-The whole amplifier then runs .noise at mid-supply, code 8, and the model's noise at
-100 kHz is compared with it.
-"""
+"""Model bench: block runs at the corner feed the model, which is set against the amplifier's own .noise."""
 
 import math
 import os
@@ -372,14 +362,15 @@ def main():
             cells_text = handle.read()
         temp_c, vdd = corner_of(header_text)
         mismatch = kit_mismatch(header_text)
-        stage_devices = {name: kind for name, kind in kit_devices(cells_text, "input_stage").items()
+        stage_devices = {name: entry for name, entry in kit_devices(cells_text, "input_stage").items()
                          if name in OFFSET_INPUT}
-        summing_devices = {name: kind for name, kind in kit_devices(cells_text, "output_stage").items()
+        summing_devices = {name: entry for name, entry in kit_devices(cells_text, "output_stage").items()
                            if name in OFFSET_OUTPUT}
         for wanted, found in ((OFFSET_INPUT, stage_devices), (OFFSET_OUTPUT, summing_devices)):
             if set(wanted) != set(found):
                 raise ModelBenchError(f"no device {', '.join(sorted(set(wanted) - set(found)))} in the stages")
 
+        # the stage runs are repeated once with the folding node voltages of the output stage
         lines, tester, m1_gm, m1 = bias_run(folder, header, cells_text, cells, vdd)
         folding = {"dn_p": vdd - 0.4, "dn_n": vdd - 0.4, "dp_p": 0.4, "dp_n": 0.4}
         stage = input_run(folder, header, cells, lines, folding, stage_devices)
