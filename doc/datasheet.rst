@@ -53,7 +53,203 @@ Trim                           code chosen once at 27 C and 3.3 V, held static
 Electrical characteristics
 --------------------------
 
-ELECTRICAL_TABLE
+Minimum and maximum are over the five corners (tt; ss with wcs passives at 3.0 V and
+-40 C or 105 C; ff with bcs passives at 3.6 V and -40 C or 105 C); typical is tt at 3.3 V
+and 27 C. Every figure comes from the ``signoff run`` inside .ci/run on a clean clone of
+commit 1c6da62 (11 min 19 s on 8 cores). The last column names the bench and the source
+of the figure: E for the amplifier with the extracted bias generator and the two stages as
+schematics, L for the extracted bias generator alone, M for the model. The amplifier
+benches run at code 8 and at the code that the trim procedure picks, and the worse figure
+is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 7 7 7 8 12 11
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Input noise density at 100 kHz
+     - worst of six common-mode points from 0.3 V to vdd - 0.3 V, codes 8 and trimmed, 1 kOhm source included
+     - 12.49
+     - 13.75
+     - 16.61
+     - nV/rtHz
+     - at most 18
+     - noise, E
+   * - Input noise density at 100 kHz, mid-supply
+     - code 8; transistors (.noise)
+     - 11.81
+     - 13.68
+     - 15.31
+     - nV/rtHz
+     - 
+     - model, E
+   * - Input noise density at 100 kHz, mid-supply, model
+     - code 8; model fed by block runs
+     - 11.81
+     - 13.67
+     - 15.31
+     - nV/rtHz
+     - 
+     - model, M
+   * - Model against transistors
+     - noise at 100 kHz, mid-supply, magnitude of the ratio
+     - 0.0002
+     - 0.0015
+     - 0.0015
+     - dB
+     - at most 1.5
+     - model, M
+   * - Open-loop gain
+     - 1 Hz, worst of six common-mode points
+     - 90.2
+     - 97.6
+     - 99.2
+     - dB
+     - at least 72
+     - open_loop, E
+   * - Unity-gain frequency
+     - open loop, worst common mode
+     - 7.84
+     - 9.56
+     - 9.80
+     - MHz
+     - at least 5
+     - open_loop, E
+   * - Phase margin
+     - open loop, worst common mode
+     - 65.3
+     - 73.7
+     - 80.3
+     - deg
+     - at least 55
+     - open_loop, E
+   * - Settling to 1%
+     - 1 V steps, 10 ns edges, worst step
+     - 0.32
+     - 0.39
+     - 0.52
+     - us
+     - at most 1
+     - step, E
+   * - Tracking error
+     - 10 kHz triangle from 0.3 V to vdd - 0.3 V, tt only
+     - 
+     - 1.03
+     - 
+     - mV
+     - at most 10
+     - follow, E
+   * - Input offset sigma before trim
+     - 30 mismatch samples, tt
+     - 
+     - 0.71
+     - 
+     - mV
+     - at most 1.5 (stretch)
+     - offset, E
+   * - Input offset sigma before trim, model
+     - Pelgrom terms of the devices at the folding nodes
+     - 0.53
+     - 0.62
+     - 0.70
+     - mV
+     - 
+     - model, M
+   * - Output drop from vdd
+     - rated load, slow_cold only
+     - 
+     - 
+     - 14.0
+     - mV
+     - at most 150 (stretch)
+     - swing, E
+   * - Output drop from vss
+     - rated load, slow_cold only
+     - 
+     - 
+     - 5.8
+     - mV
+     - at most 150 (stretch)
+     - swing, E
+   * - Power
+     - input at mid-supply, rated load, tt only
+     - 
+     - 2.46
+     - 
+     - mW
+     - at most 5
+     - power, E
+   * - Reference current change
+     - supply from 3.0 to 3.6 V, whole amplifier
+     - 0.032
+     - 0.051
+     - 0.128
+     - %
+     - at most 1
+     - supply_sweep, E
+   * - Reference current change, bias generator alone
+     - supply from 3.0 to 3.6 V
+     - 0.030
+     - 0.051
+     - 0.102
+     - %
+     - at most 1
+     - bias_supply, L
+   * - Reference gm error after trim
+     - 27 C, 3.3 V, code chosen by the trim procedure
+     - 0.50
+     - 0.50
+     - 0.99
+     - %
+     - at most 3
+     - trim, L
+   * - Reference gm error after trim, mismatch
+     - 10 mismatch samples at tt; sample sigma 0.36%
+     - 0.10
+     - 0.66 (mean)
+     - 1.24
+     - %
+     - at most 3
+     - trim, L
+   * - Trim yield, model
+     - share of 20,000 model samples within 3% (worst sample 2.37%)
+     - 100
+     - 100
+     - 100
+     - %
+     - 
+     - model, M
+   * - Reference gm spread
+     - 3.0 to 3.6 V, -40 to 105 C, with the code chosen at 27 C and 3.3 V
+     - 3.42
+     - 3.42
+     - 3.77
+     - %
+     - at most 8
+     - trim, L
+   * - Start-up to 99% of the bias current
+     - after a 1 us supply ramp, from the supply reaching 3.0 V
+     - 3.29
+     - 3.36
+     - 3.80
+     - us
+     - at most 20
+     - startup_fast, E
+   * - Start-up to 99% of the bias current
+     - after a 1 ms supply ramp
+     - 0
+     - 0
+     - 0
+     - us
+     - at most 20
+     - startup_slow, E
 
 Trim procedure
 --------------
@@ -68,7 +264,9 @@ The procedure and the file format are given in full in the trim procedure note
 Typical curves
 --------------
 
-CURVES_RUN
+The curves are drawn by kerbuf/curves.py (``make curves``) from ``signoff sim`` runs of
+the project's benches on commit e3ec776, with the extracted bias generator and the two
+stages as schematics. They are simulations, not measurements.
 
 .. image:: curve_open_loop.png
 

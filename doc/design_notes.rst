@@ -234,6 +234,33 @@ relative to 27 C and 3.3 V. trim_yield_pct is the share of samples within 3% of 
 target at 27 C and 3.3 V, and trim_spread_yield_pct the share within 8% at every supply
 and temperature point.
 
+Model figures at each corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From the model bench in the ``signoff run`` inside .ci/run on a clean clone of commit
+1c6da62, with the extracted bias generator and the stages as schematics. The noise
+figures are at mid-supply and code 8, the transistor column from the whole amplifier's
+.noise in the same bench. The trim columns are at 27 C and 3.3 V with the corner's
+process, so the two slow corners and the two fast corners share them.
+
+=========  =====  =========  ===========  ======  ==========  =========  ====  =====
+corner     G_m    noise,     noise,       error   offset      monitor    trim  trim
+           (uS)   model      transistors  (dB)    sigma,      to M1      step  yield
+                  (nV/rtHz)  (nV/rtHz)            model (mV)  sigma (%)  (%)   (%)
+=========  =====  =========  ===========  ======  ==========  =========  ====  =====
+tt         408.0  13.67      13.68        0.0015  0.62        0.33       2.30  100
+slow_cold  384.7  11.86      11.86        0.0009  0.57        0.34       2.52  100
+slow_hot   407.1  14.63      14.63        0.0002  0.53        0.34       2.52  100
+fast_cold  441.9  11.81      11.81        0.0004  0.65        0.32       2.16  100
+fast_hot   430.6  15.31      15.31        0.0003  0.70        0.32       2.16  100
+=========  =====  =========  ===========  ======  ==========  =========  ====  =====
+
+- The worst of the 20,000 trimmed samples is 2.37% from the target (ss process), so
+  every sample is within 3% and within 8% over supply and temperature.
+- The model's offset sigma at tt (0.62 mV) is below the offset bench's 0.71 mV over 30
+  mismatch samples of the whole amplifier. The model leaves out the rppd mismatch of the
+  source resistors, the cascodes and the class-AB control.
+
 Planted fault on the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 

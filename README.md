@@ -50,16 +50,15 @@ the design notes.
 ## Results
 
 These figures are from the `signoff run` inside `.ci/run` on a clean clone of commit
-c01e192 (2026-12-25), which took 10 min 16 s on 8 cores. A second run on commit 425f36f,
-after a clean-up of the layout script that leaves the drawing the same, gave the same
-figures in 9 min 43 s. signoff/kerbuf.toml ended
-SIGNOFF OPEN: 13 of 14 spec items were met, and model_noise is open because the model is
-not built yet. signoff/kerbuf_bias.toml ended SIGNOFF PASS. Every amplifier figure
-simulates the extracted bias generator, with the input and output stages as schematics;
-the trim rows and bias_reference_supply simulate the extracted bias generator alone. The
-amplifier benches run at code 8 and at the code that the trim procedure picks for the
-corner's process and sample, and each figure is the worse of the two. None comes from a
-model.
+1c6da62 (2026-12-25), which took 11 min 19 s on 8 cores. Both configurations ended
+SIGNOFF PASS: signoff/kerbuf.toml with all 14 spec items met (and the three stretch rows
+met) and both of its planted faults caught, signoff/kerbuf_bias.toml with lock, drc, lvs,
+pex, spec and its layout fault. Every amplifier figure simulates the extracted bias
+generator, with the input and output stages as schematics; the trim rows and
+bias_reference_supply simulate the extracted bias generator alone. The amplifier benches
+run at code 8 and at the code that the trim procedure picks for the corner's process and
+sample, and each figure is the worse of the two. Only model_noise compares a model figure
+(with the transistors' own, at mid-supply and code 8).
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -80,17 +79,26 @@ model.
 | offset_sigma (30 samples, stretch) | at most 1.5 mV | 0.71 | judged at tt only |
 | swing_high (stretch) | at most 150 mV | not judged | 14.0 at slow_cold, the corner judged |
 | swing_low (stretch) | at most 150 mV | not judged | 5.8 at slow_cold, the corner judged |
-| model_noise | at most 1.5 dB | not built | not built |
+| model_noise (model against transistors) | at most 1.5 dB | 0.0015 | 0.0015 (tt) |
+
+The model of noise, offset and trim error, fed by block runs at each corner, gives at
+tt 13.67 nV/rtHz at 100 kHz against 13.68 from the transistors (mid-supply, code 8), an
+offset sigma of 0.62 mV before trim, and a trim yield of 100% against 3% over 20,000
+samples (worst sample 2.37%, ss). Its figures at every corner are in the design notes.
 
 The drawn bias generator has zero DRC errors in the kit's KLayout deck and matches its
-schematic in LVS, and both planted faults are caught: the start-up hold capacitor
-(startup_ramp_1us) and the M2 unit strapped to vss in the drawing (lvs). Our own
+schematic in LVS. The three planted faults are caught: the start-up hold capacitor
+(startup_ramp_1us, 36.7 us at slow_cold), the top summing mirror without its source
+resistors (input_noise, 19.45 nV/rtHz at slow_hot; in the signoff sim runs recorded in the
+design notes it raises the model's noise at tt from 13.67 to 15.78 nV/rtHz), and the M2 unit strapped to vss in the drawing (lvs). Our own
 measurement gives 16.93 um from N+ to a substrate tie against 20 um (LU.b), and every
 space beside a wide Metal1 or Metal2 line above its rule (no wide line on Metal3 to
 TopMetal2). The crossing corners, run outside CI with `make crossings`, are recorded in
 the design notes.
 
-What is still open is listed in [signoff/pending](signoff/pending).
+The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives the pins, operating
+conditions, electrical characteristics and typical curves. What is still open is listed
+in [signoff/pending](signoff/pending).
 The design notes ([doc/design_notes.rst](doc/design_notes.rst)) give the bias figures, the
 noise by device group and the failures met while building. The review table is in
 [doc/design_review.rst](doc/design_review.rst).
