@@ -94,7 +94,12 @@ def wrdata(path, vectors):
 
 
 def trim_curve(path):
-    data = numpy.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    """Codes and M1's gm from the model bench's trim_curve.csv."""
+    with open(path) as handle:
+        lines = [line for line in handle if line.strip() and not line.startswith("#")]
+    if not lines or lines[0].strip() != "code,monitor_gm,m1_gm":
+        raise CurveError(f"{path} needs the header code,monitor_gm,m1_gm")
+    data = numpy.loadtxt(lines[1:], delimiter=",", ndmin=2)
     if data.shape != (16, 3) or not numpy.array_equal(data[:, 0], numpy.arange(16)):
         raise CurveError(f"{path} needs codes 0 to 15 with monitor and M1 gm")
     return data[:, 0], data[:, 2]

@@ -58,3 +58,10 @@ def test_trim_curve():
 def test_short_trim_curve_fails():
     with pytest.raises(curves.CurveError):
         curves.trim_curve(os.path.join(CASES, "curve_trim_short.csv"))
+
+
+def test_trim_curve_without_its_header_fails(tmp_path):
+    path = tmp_path / "curve.csv"
+    path.write_text("".join(f"{code},1e-4,1e-4\n" for code in range(16)))
+    with pytest.raises(curves.CurveError):
+        curves.trim_curve(str(path))

@@ -1,4 +1,4 @@
-"""Writes the trim and start-up case files in this folder."""
+"""Writes the trim, trim curve and start-up case files in this folder."""
 
 from pathlib import Path
 
@@ -26,7 +26,15 @@ def startup_file(name, points, ramp_end, iref_op):
     (HERE / f"{name}.op").write_text(NOTE + f"{ramp_end:.9e} {iref_op:.9e}\n")
 
 
+def trim_curve_file(name, codes):
+    rows = [NOTE, "code,monitor_gm,m1_gm\n"]
+    rows += [f"{code},{80e-6 * 1.023 ** code:.9g},{81e-6 * 1.023 ** code:.9g}\n" for code in codes]
+    (HERE / name).write_text("".join(rows))
+
+
 def main():
+    trim_curve_file("curve_trim.csv", range(16))                   # 2.3% steps, M1 1.25% above the monitor
+    trim_curve_file("curve_trim_short.csv", range(15))
     rising = [86.0 + 2.0 * code for code in range(16)]            # 100 uS falls exactly on code 7
     tester_file("trim_known.csv", rising)
     tester_file("trim_reversed.csv", rising, order=range(15, -1, -1))
