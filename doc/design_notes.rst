@@ -440,6 +440,19 @@ Missed Metal1 spacing in the kit's deck
     cell with one line 0.2 um wide gives one. Our rule script flags both. M1.f, Mn.e, Mn.f and TM2.bR use the same construction and were not tried. The
     bias generator has no such spacing, and ``make rules`` measures the rule on it.
 
+Model bench lost the summing mirror's source nets under the planted fault
+    The first model bench read the voltages of top_degen_left and top_degen_right by
+    name. With RTL and RTR left out those nets no longer exist, so the bench stopped and
+    the fault's move of the model could not be shown. Fix: each device's source net is
+    taken from the netlist, and a source on its rail counts as no resistor (case D2 of the
+    design review).
+
+netgen passed a changed finger count
+    With the kit's setup, netgen matched the output stage netlist against a copy with
+    MOP at 20 fingers in place of 40, and its last line reads "Circuits match uniquely"
+    even when a width differs. Fix: ``make compare`` reads the whole report and also
+    compares every device's size parameters (case D1).
+
 Output and input stage repair (RV1, RV2)
 ----------------------------------------
 

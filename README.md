@@ -126,10 +126,10 @@ noise by device group and the failures met while building. The review table is i
 - `make netlists` builds the leaf netlists from the xschem sources in build/netlist.
 - `make layout` builds build/gds/bias_generator.gds; `make rules` measures LU.b and the
   wide-metal spacing on it (layout/check_rules.py).
-- `make compare` compares each leaf netlist with the one built from the schematics of an
+- `make compare` (outside CI) compares each leaf netlist with the one built from the schematics of an
   earlier commit (COMPARE_BASE), by netgen and by every device's size parameters, and
   fails on any difference.
-- `make curves` runs the benches behind the datasheet's typical curves with `signoff sim`
+- `make curves` (outside CI) runs the benches behind the datasheet's typical curves with `signoff sim`
   and draws them into doc/ (kerbuf/curves.py).
 - `make crossings` runs, outside CI, each block bench and the amplifier's open_loop,
   supply_sweep and startup_fast at the six crossing corners of
