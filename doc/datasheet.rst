@@ -56,7 +56,8 @@ Electrical characteristics
 Minimum and maximum are over the five corners (tt; ss with wcs passives at 3.0 V and
 -40 C or 105 C; ff with bcs passives at 3.6 V and -40 C or 105 C); typical is tt at 3.3 V
 and 27 C. Every figure comes from the ``signoff run`` inside .ci/run on a clean clone of
-commit 1c6da62 (11 min 19 s on 8 cores). The last column names the bench and the source
+commit 1c6da62 (11 min 19 s on 8 cores); a second run on commit 3615c21 gave the same
+figures. The last column names the bench and the source
 of the figure: E for the amplifier with the extracted bias generator and the two stages as
 schematics, L for the extracted bias generator alone, M for the model. The amplifier
 benches run at code 8 and at the code that the trim procedure picks, and the worse figure

@@ -50,7 +50,9 @@ the design notes.
 ## Results
 
 These figures are from the `signoff run` inside `.ci/run` on a clean clone of commit
-1c6da62 (2026-12-25), which took 11 min 19 s on 8 cores. Both configurations ended
+1c6da62 (2026-12-25), which took 11 min 19 s on 8 cores. A second run on commit 3615c21,
+after changes to documents, test cases, the curve reader and the model bench's docstring,
+gave the same figures in 12 min 11 s. Both configurations ended
 SIGNOFF PASS: signoff/kerbuf.toml with all 14 spec items met (and the three stretch rows
 met) and both of its planted faults caught, signoff/kerbuf_bias.toml with lock, drc, lvs,
 pex, spec and its layout fault. Every amplifier figure simulates the extracted bias
