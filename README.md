@@ -55,7 +55,8 @@ after changes to documents, test cases, the curve reader and the model bench's d
 gave the same figures in 12 min 11 s. Both configurations ended
 SIGNOFF PASS: signoff/kerbuf.toml with all 14 spec items met (and the three stretch rows
 met) and both of its planted faults caught, signoff/kerbuf_bias.toml with lock, drc, lvs,
-pex, spec and its layout fault. Every amplifier figure simulates the extracted bias
+pex, spec and its layout fault. `signoff run --release` on both configurations in the
+clone of 3615c21 also ended SIGNOFF PASS. Every amplifier figure simulates the extracted bias
 generator, with the input and output stages as schematics; the trim rows and
 bias_reference_supply simulate the extracted bias generator alone. The amplifier benches
 run at code 8 and at the code that the trim procedure picks for the corner's process and
