@@ -92,6 +92,18 @@ def pelgrom(coefficient, width, length):
     return coefficient / math.sqrt(area_um2)
 
 
+def vt_sigma(device):
+    """Threshold sigma of one instance, V."""
+    return pelgrom(device.mismatch.vt, device.width, device.length)
+
+
+def beta_sigma(device):
+    """Relative beta sigma of one instance: the mobility term and the W and L errors."""
+    mismatch = device.mismatch
+    return math.sqrt(pelgrom(mismatch.beta, device.width, device.length) ** 2
+                     + (mismatch.width / device.width) ** 2 + (mismatch.length / device.length) ** 2)
+
+
 def current_sigma(device):
     """Sigma of the drain current error of one device, A.
 
@@ -100,13 +112,9 @@ def current_sigma(device):
     """
     gm = positive(f"gm of {device.name}", device.gm)
     current = positive(f"current of {device.name}", device.current)
-    mismatch = device.mismatch
-    sigma_vt = pelgrom(mismatch.vt, device.width, device.length)
-    sigma_beta = math.sqrt(pelgrom(mismatch.beta, device.width, device.length) ** 2
-                           + (mismatch.width / device.width) ** 2 + (mismatch.length / device.length) ** 2)
     if device.degeneration < 0:
         raise ModelError(f"degeneration of {device.name} is negative")
-    return math.hypot(gm * sigma_vt, current * sigma_beta) / (1 + gm * device.degeneration)
+    return math.hypot(gm * vt_sigma(device), current * beta_sigma(device)) / (1 + gm * device.degeneration)
 
 
 def offset_sigma(gm_input, devices):
@@ -126,11 +134,7 @@ def gm_sigma(monitor, reference, curvature):
     curvature = positive("gm curvature", curvature)
     total = 0.0
     for device in (monitor, reference):
-        mismatch = device.mismatch
-        sigma_vt = pelgrom(mismatch.vt, device.width, device.length)
-        sigma_beta2 = (pelgrom(mismatch.beta, device.width, device.length) ** 2
-                       + (mismatch.width / device.width) ** 2 + (mismatch.length / device.length) ** 2)
-        total += (curvature * sigma_vt) ** 2 + sigma_beta2
+        total += (curvature * vt_sigma(device)) ** 2 + beta_sigma(device) ** 2
     return math.sqrt(total)
 
 

@@ -371,13 +371,13 @@ def main():
                 raise ModelBenchError(f"no device {', '.join(sorted(set(wanted) - set(found)))} in the stages")
 
         # the stage runs are repeated once with the folding node voltages of the output stage
-        lines, tester, m1_gm, m1 = bias_run(folder, header, cells_text, cells, vdd)
+        bias, tester, m1_gm, m1 = bias_run(folder, header, cells_text, cells, vdd)
         folding = {"dn_p": vdd - 0.4, "dn_n": vdd - 0.4, "dp_p": 0.4, "dp_n": 0.4}
-        stage = input_run(folder, header, cells, lines, folding, stage_devices)
-        output = output_run(folder, header, cells, lines, stage, summing_devices)
-        stage = input_run(folder, header, cells, lines, {node: output[f"v_{node}"] for node in FOLDING},
+        stage = input_run(folder, header, cells, bias, folding, stage_devices)
+        output = output_run(folder, header, cells, bias, stage, summing_devices)
+        stage = input_run(folder, header, cells, bias, {node: output[f"v_{node}"] for node in FOLDING},
                           stage_devices)
-        output = output_run(folder, header, cells, lines, stage, summing_devices)
+        output = output_run(folder, header, cells, bias, stage, summing_devices)
 
         gm_input = stage["gm_input"]
         current_noise = group_noise(os.path.join(folder, "input_noise.txt"), INPUT_GROUPS,
@@ -392,7 +392,7 @@ def main():
                                                             vdd))
         monitor, reference, spread = trim_inputs(tester, m1_gm)
         write_curve(folder, monitor, reference)
-        sigma = model.gm_sigma(*reference_devices(cells_text, m1, mismatch), curvature(lines))
+        sigma = model.gm_sigma(*reference_devices(cells_text, m1, mismatch), curvature(bias))
         trimmed = model.trim(monitor, reference, spread, sigma, trim.TARGET_GM)
     except (OSError, netlist.NetlistError, trim_bench.BenchError, trim.TrimFileError,
             noise_groups.NoiseGroupError, model.ModelError, ModelBenchError) as error:
