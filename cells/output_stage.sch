@@ -71,8 +71,18 @@ N 2240 340 2300 340 {lab=vdd}
 C {lab_pin.sym} 2240 340 0 0 {name=l9 sig_type=std_logic lab=vdd}
 N 2340 340 2360 340 {lab=isnk_casc}
 C {lab_pin.sym} 2360 340 0 1 {name=l10 sig_type=std_logic lab=isnk_casc}
-N 2300 370 2300 550 {lab=gate_p}
-C {lab_pin.sym} 2300 470 0 0 {name=l11 sig_type=std_logic lab=gate_p}
+N 2300 370 2300 430 {lab=gate_p}
+C {lab_pin.sym} 2300 420 0 0 {name=l11 sig_type=std_logic lab=gate_p}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2280 460 0 0 {name=MABD l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2300 460 2320 460 {lab=gate_p}
+N 2320 400 2320 460 {lab=gate_p}
+N 2260 460 2260 490 {lab=ab_drain}
+N 2260 490 2300 490 {lab=ab_drain}
+N 2300 490 2300 550 {lab=ab_drain}
+C {lab_pin.sym} 2300 520 0 0 {name=l70 sig_type=std_logic lab=ab_drain}
+T {takes a Vsg off MABN's drain,
+so its substrate current
+stays small} 2040 430 0 0 0.2 0.2 {}
 N 2300 400 3380 400 {lab=gate_p}
 T {matched to MPCL} 2370 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 780 80 0 1 {name=RCP w=2u l=360u model=rppd body=vss spiceprefix=X b=0 m=1}
