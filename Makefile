@@ -66,7 +66,7 @@ signoff: netlists layout
 	    cat build/signoff/$$name/spec/table.md || exit 1; \
 	done
 
-# outside CI: block benches and three amplifier benches at the six crossing corners, at most
+# outside CI: block benches and five amplifier benches at the six crossing corners, at most
 # JOBS runs at once (up to 4)
 JOBS ?= 4
 

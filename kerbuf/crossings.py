@@ -1,9 +1,10 @@
-"""Crossing corners outside CI: each block bench and three amplifier benches at every crossing."""
+"""Crossing corners outside CI: each block bench and five amplifier benches at every crossing."""
 
 import argparse
 import math
 import os
 import re
+import signal
 import subprocess
 import sys
 import tomllib
@@ -14,7 +15,7 @@ from kerbuf import netlist, trim_bench
 ROOT = trim_bench.ROOT
 CONFIG = "crossings/kerbuf_crossings.toml"
 OUT = os.path.join("build", "crossings")
-AMPLIFIER_BENCHES = ("open_loop", "supply_sweep", "startup_fast")
+AMPLIFIER_BENCHES = ("open_loop", "gate_conductance", "supply_sweep", "startup_fast", "step")
 RUN_TIMEOUT = 1800                   # s, one signoff sim of one bench at one corner
 JOBS = 4
 
@@ -278,13 +279,32 @@ def judge(bench, corner, returncode, output, folder, rows):
     return found, verdicts, failure
 
 
+def run_bounded(command, timeout):
+    """Run command in a process group of its own, and end the whole group when it times out.
+
+    signoff starts ngspice runs of its own, which would go on after signoff alone was ended.
+    """
+    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               start_new_session=True)
+    try:
+        stdout, stderr = process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        try:
+            process.communicate(timeout=10)
+        except subprocess.TimeoutExpired:
+            pass
+        raise
+    return subprocess.CompletedProcess(command, process.returncode, stdout, stderr)
+
+
 def run_one(bench, corner, rows):
     folder = os.path.join(OUT, bench, corner)
     # the block decks probe devices by their schematic names
     view = [] if bench in AMPLIFIER_BENCHES else ["--schematic"]
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--samples", "0", *view, "--out", folder]
     try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=RUN_TIMEOUT)
+        result = run_bounded(command, RUN_TIMEOUT)
     except subprocess.TimeoutExpired:
         return [], {}, f"no result within {RUN_TIMEOUT} s", None
     with open(os.path.join(ROOT, OUT, f"{bench}.{corner}.log"), "w") as handle:

@@ -1,4 +1,6 @@
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -209,7 +211,7 @@ def fake_signoff(monkeypatch, tmp_path, runs):
     monkeypatch.setattr(crossings, "OUT", str(tmp_path))
     monkeypatch.setattr(crossings, "AMPLIFIER_BENCHES", ("open_loop", "supply_sweep"))
 
-    def run(command, timeout, **kwargs):
+    def run(command, timeout):
         bench, corner, folder = command[3], command[5], Path(command[-1])
         if runs[bench, corner] is None:
             raise subprocess.TimeoutExpired(command, timeout)
@@ -220,7 +222,7 @@ def fake_signoff(monkeypatch, tmp_path, runs):
         output = f"{bench} {corner}: figures\nNot a sign-off. Schematic of bias_generator; runs in {folder}/spec\n"
         return subprocess.CompletedProcess(command, returncode, output, "")
 
-    monkeypatch.setattr(crossings.subprocess, "run", run)
+    monkeypatch.setattr(crossings, "run_bounded", run)
     code = crossings.run_main(1)
     return code, (tmp_path / "results.md").read_text().splitlines()
 
@@ -289,3 +291,39 @@ def test_failed_run_fails_the_target(monkeypatch, tmp_path, bench, run, words):
     assert code == 1
     assert "1 failures, 0 row values missed." in lines
     assert any(line.startswith(f"- {bench} at fast_wcs_hot: ") and words in line for line in lines)
+
+
+# TIME-OUT
+
+CHILD = """
+import subprocess, sys, time
+child = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(60)"])
+open(sys.argv[1], "w").write(str(child.pid))
+time.sleep(60)
+"""
+
+
+def alive(pid):
+    try:
+        with open(f"/proc/{pid}/stat") as handle:
+            return handle.read().split(")")[-1].split()[0] != "Z"
+    except FileNotFoundError:
+        return False
+
+
+def test_time_out_ends_the_children_too(tmp_path):
+    pid_file = tmp_path / "child.pid"
+    command = [sys.executable, "-c", CHILD, str(pid_file)]
+    with pytest.raises(subprocess.TimeoutExpired):
+        crossings.run_bounded(command, 2)
+    pid = int(pid_file.read_text())
+    for _ in range(50):
+        if not alive(pid):
+            break
+        time.sleep(0.1)
+    assert not alive(pid)
+
+
+def test_run_within_its_time_gives_the_output():
+    result = crossings.run_bounded([sys.executable, "-c", "print('done'); raise SystemExit(3)"], 30)
+    assert result.returncode == 3 and result.stdout == "done\n"
