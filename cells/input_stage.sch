@@ -37,10 +37,6 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2060 1060 0 1 {name=MNT3 l=2u w=60u ng=6 m=1 mode
 C {sg13g2_pr/sg13_hv_nmos.sym} 2210 1060 0 1 {name=MNT4 l=2u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 900 0 0 {name=MR1 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 990 0 0 {name=MR2 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/capa.sym} 740 770 0 0 {name=Cw_tail_p value=12f m=1}
-C {devices/capa.sym} 1930 930 0 0 {name=Cw_tail_n value=10f m=1}
-C {devices/capa.sym} 800 1060 0 0 {name=Cw_steer value=15f m=1}
-C {devices/capa.sym} 390 860 0 0 {name=Cw_isrc_in value=8f m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2340 1060 0 0 {name=MNF l=2u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2260 210 0 1 {name=RF w=2u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2240 320 0 0 {name=MPF l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -48,7 +44,6 @@ C {sg13g2_pr/rppd.sym} 2460 130 0 1 {name=RFP w=2u l=190u model=rppd body=vss sp
 C {sg13g2_pr/sg13_hv_pmos.sym} 2480 320 0 1 {name=MPFP l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2700 50 0 1 {name=RFN w=2u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2720 320 0 1 {name=MPFN l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/capa.sym} 2500 1000 0 0 {name=Cw_refill_gate value=10f m=1}
 N 200 100 200 0 {}
 N 160 100 160 180 {}
 N 200 130 200 180 {}
@@ -101,8 +96,6 @@ N 1890 760 1890 1170 {}
 N 580 800 580 390 {}
 N 580 830 580 1000 {}
 N 0 800 540 800 {}
-N 580 740 740 740 {}
-N 740 800 740 1170 {}
 N 220 870 220 800 {}
 N 180 900 170 900 {}
 N 170 900 170 800 {}
@@ -115,8 +108,6 @@ N 180 990 170 990 {}
 N 170 990 170 950 {}
 N 170 950 220 950 {}
 N 220 990 220 1170 {}
-N 390 800 390 830 {}
-N 390 890 390 1170 {}
 N 980 1060 980 1170 {}
 N 980 1030 980 1000 {}
 N 940 1060 930 1060 {}
@@ -154,13 +145,7 @@ N 2360 1060 2360 1170 {}
 N 2320 1060 2310 1060 {}
 N 2310 1060 2310 1000 {}
 N 2360 1030 2360 970 {}
-N 2360 970 2500 970 {}
 N 580 1000 2310 1000 {}
-N 800 1000 800 1030 {}
-N 800 1090 800 1170 {}
-N 1930 870 1930 900 {}
-N 1930 960 1890 960 {}
-N 2500 1030 2500 1170 {}
 N 2260 0 2260 180 {}
 N 2260 240 2260 290 {}
 N 2460 0 2460 100 {}
@@ -193,7 +178,7 @@ N 2750 320 2750 370 {}
 N 2460 350 2460 570 {}
 N 2700 350 2700 530 {}
 N 0 0 2780 0 {}
-N 0 1170 2500 1170 {}
+N 0 1170 2360 1170 {}
 C {lab_pin.sym} 400 330 0 0 {name=l1 sig_type=std_logic lab=tail_p}
 C {lab_pin.sym} 170 950 0 0 {name=l2 sig_type=std_logic lab=ref_1}
 C {lab_pin.sym} 1660 870 0 0 {name=l3 sig_type=std_logic lab=tail_n}
