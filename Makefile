@@ -12,7 +12,7 @@ all: netlists layout
 
 netlists: $(NETLISTS)
 
-layout: build/gds/bias_generator.gds
+layout: build/gds/bias_generator.gds build/gds/input_stage.gds
 
 # Magic stops at the first Tcl error without writing the GDS, so an old one is removed first
 build/gds/%.gds: layout/%.tcl layout/add_extblock.py
@@ -24,6 +24,7 @@ build/gds/%.gds: layout/%.tcl layout/add_extblock.py
 
 rules: layout
 	$(PYTHON) layout/check_rules.py build/gds/bias_generator.gds
+	$(PYTHON) layout/check_rules.py build/gds/input_stage.gds
 
 doc/bias_generator_layout.png: build/gds/bias_generator.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@
