@@ -26,7 +26,7 @@ rules: layout
 	$(PYTHON) layout/check_rules.py build/gds/bias_generator.gds
 	$(PYTHON) layout/check_rules.py build/gds/input_stage.gds
 
-doc/bias_generator_layout.png: build/gds/bias_generator.gds layout/plot_layout.py
+doc/%_layout.png: build/gds/%.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@
 
 # xschem can exit 0 without writing a netlist, so the result is checked
