@@ -93,7 +93,7 @@ mos xmsw pmos 10 1 21 [next [span 21 1]] $yd steer tail_p isrc_in
 mos xdd2 pmos 10 1 1 [next [span 1 1]] $yd tail_p tail_p tail_p tie
 
 # P a finger of MPP, N one of MPN. With 25 fingers a side the mirrored pattern of the
-# NMOS pair leaves the two centroids one finger pitch apart, so fingers 21 and 22 are
+# NMOS pair leaves the two centroids 2/25 of a pitch apart, so fingers 21 and 22 are
 # exchanged.
 set x 42.64
 set index 0
