@@ -589,4 +589,70 @@ Output stage: inverted open-loop gain at low frequency at fast_cold
 Not yet done
 ------------
 
-The input and output stages are not drawn.
+The output stage is not drawn. The amplifier benches still simulate the input stage's
+schematic.
+
+Input stage layout
+------------------
+
+.. image:: input_stage_layout.png
+
+layout/input_stage.tcl draws the input stage in the way of the bias generator, with the
+same placement procedures (layout/place.tcl, unchanged). ``make layout`` writes
+build/gds/input_stage.gds, and ``make doc/input_stage_layout.png`` draws the picture.
+Every device keeps the schematic's W and L in fingers of 10 um. The pairs and the PMOS of
+the refill mirror are drawn as single fingers so that they can be interleaved, and LVS
+merges the parallel fingers.
+
+Floorplan (210 um by 79.6 um, 16,716 um2), from the bottom:
+
+- Row A, NMOS at L = 2 um: three rows side by side, each with a dummy at both ends. MR1
+  and MR2 are on the left, MNF on the right, and the steering mirror in the middle with
+  its units in the order MNT1 MND1 MNT2 MND2 MND3 MNT3 MND4 MNT4.
+- Row B: the NMOS pair.
+- Row C: RFP, RF and RFN are the middle strips of one rppd array of five straight
+  2u x 190u strips laid along the cell, with a dummy strip on each side. Their vdd ends
+  are joined on the left and the refill ends leave on the right.
+- Row D, in one n-well on tail_p: MSW on the left and the PMOS pair on the right.
+- Row E, in one n-well on vdd: the tail mirror on the left in units of 8 fingers
+  (MPT1 MPT2 MPT3 MPD MPT4 MPT5 MPT6 MPT7, a dummy at each end), the refill mirror on the
+  right.
+- Substrate tie rows lie under row A, between rows A and B and over row B, and the
+  resistors' guard ring is strapped to the last one. Each PMOS row has an n-well tie row
+  under and over it on its own well's net. Our rule script gives 6.93 um as the largest
+  distance from N+ to a substrate tie (LU.b, 20 um).
+
+==========================  ======  ======
+ports                       edge    metal
+==========================  ======  ======
+vdd, vss, isnk_in, isrc_in  left    Metal3
+inp, inn                    bottom  Metal4
+dn_p, dn_n, dp_p, dp_n      right   Metal3
+==========================  ======  ======
+
+The finger orders, with P for a finger of the device on inp (MNP, MPP), N for one on
+inn (MNN, MPN) and - for a dummy:
+
+- NMOS pair: ``-PNNPPNNPPNNPPNNPPNN-PPNNPPNNPPNNPPNNPPN-``
+- PMOS pair: ``-PNNPPNNPPNNPPNNPPNNPNPNPP-NNPPNNPPNNPPNNPPNNPPNNPPN-``
+- Refill mirror, with P for MPFP, N for MPFN and F for MPF: ``-PNFFNP-``
+
+In the NMOS pair the right half is the left half mirrored with P and N exchanged, so both
+centroids fall on the centre dummy. With 25 fingers a side the same construction leaves
+the two PMOS centroids 2/25 of a finger pitch apart, so fingers 21 and 22 of that row
+are exchanged. Its centroids then coincide and the second moments differ by 0.3%. The three
+refill devices share one centroid at the centre of their row.
+
+inp and inn run side by side over both pairs, on tracks and Metal4 columns of equal
+length. In the first drawing inn lay above inp in both pair rows, next to a vss track in
+row B and a tail_p track in row D, and the extraction gave 217.5 fF on inn against
+203.7 fF on inp. The two now change places between the rows, and each pair of tracks has
+a shield 1.2 um away on its open side, which gives 218.9 and 218.8 fF.
+
+``signoff run signoff/kerbuf_input.toml --only drc,lvs,pex`` gives zero DRC errors in
+the kit's deck, an LVS match of 30 devices and 10 ports, and 1.53 pF of wiring
+capacitance, in about 11 s. ``signoff extract signoff/kerbuf_input.toml input_stage``
+gives 270 devices: 247 MOS fingers, 18 dummy MOS, the three refill resistors and two
+dummy strips. The first build already passed DRC and LVS, so no failure of either is
+recorded. The row input_stage_noise has not been run, because its deck
+(benches/input_stage_noise.sp) is not yet in the project.
