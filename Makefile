@@ -6,25 +6,40 @@ PYTHON ?= python3
 XSCHEM := PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layout rules check test signoff crossings compare curves clean
+DRAWN := bias_generator input_stage
+# the drawn stages' extractions with their parallel fingers merged, which the amplifier
+# benches simulate (kerbuf/merge_fingers.py)
+MERGED := bias_generator input_stage
+CONFIG_bias_generator := signoff/kerbuf_bias.toml
+CONFIG_input_stage := signoff/kerbuf_input.toml
+CONFIG_output_stage := signoff/kerbuf_output.toml
 
-all: netlists layout
+.PHONY: all netlists layout merged rules check test signoff crossings compare curves clean
+
+all: netlists layout merged
 
 netlists: $(NETLISTS)
 
-layout: build/gds/bias_generator.gds build/gds/input_stage.gds
+layout: $(DRAWN:%=build/gds/%.gds)
+
+merged: $(MERGED:%=build/merged/%.spice)
 
 # Magic stops at the first Tcl error without writing the GDS, so an old one is removed first
-build/gds/%.gds: layout/%.tcl layout/add_extblock.py
+build/gds/%.gds: layout/%.tcl layout/place.tcl layout/add_extblock.py
 	@mkdir -p build/gds
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc $< </dev/null > build/gds/$*.log 2>&1
 	@test -f $@ || { echo "magic wrote no $@; see build/gds/$*.log"; tail -5 build/gds/$*.log; exit 1; }
 	$(PYTHON) layout/add_extblock.py $@
 
+# signoff extract writes build/extracted/CELL.spice
+build/merged/%.spice: build/gds/%.gds build/netlist/%.spice kerbuf/merge_fingers.py
+	@mkdir -p build/merged
+	signoff extract $(CONFIG_$*) $*
+	$(PYTHON) -m kerbuf.merge_fingers build/extracted/$*.spice $@
+
 rules: layout
-	$(PYTHON) layout/check_rules.py build/gds/bias_generator.gds
-	$(PYTHON) layout/check_rules.py build/gds/input_stage.gds
+	@for cell in $(DRAWN); do echo "== $$cell"; $(PYTHON) layout/check_rules.py build/gds/$$cell.gds || exit 1; done
 
 doc/%_layout.png: build/gds/%.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@
@@ -55,12 +70,12 @@ test:
 # every configuration in signoff/, the included limits files aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: netlists layout test rules
+check: netlists layout merged test rules
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: netlists layout
+signoff: netlists layout merged
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    signoff run $$config -v || exit 1; \
@@ -71,11 +86,11 @@ signoff: netlists layout
 # JOBS runs at once (up to 4)
 JOBS ?= 4
 
-crossings: netlists
+crossings: netlists layout merged
 	$(PYTHON) -m kerbuf.crossings run --jobs $(JOBS)
 
 # outside CI: the datasheet's typical curves, from signoff sim runs in build/curves
-curves: netlists layout
+curves: netlists layout merged
 	$(PYTHON) -m kerbuf.curves
 
 clean:
