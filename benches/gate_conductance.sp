@@ -1,14 +1,15 @@
-* kerbuf gate_conductance: net conductance at the output stage's gate nodes, mid-supply, code 8
+* kerbuf gate_conductance: net conductance at the output stage's gate nodes, mid-supply
 .include ../cells/kerbuf.spice
 
 * SUPPLY
 vsupply vdd 0 {vdd}
 vground vss 0 0
-* TRIM CODE 8
-etrim3 trim3 0 vdd 0 1
-etrim2 trim2 0 vdd 0 0
-etrim1 trim1 0 vdd 0 0
-etrim0 trim0 0 vdd 0 0
+* TRIM CODE: 8 untrimmed; the coded bench sets it to the trimmed code for a second run
+.param code=8
+etrim3 trim3 0 vdd 0 {floor(code/8)}
+etrim2 trim2 0 vdd 0 {floor(code/4)-2*floor(code/8)}
+etrim1 trim1 0 vdd 0 {floor(code/2)-2*floor(code/4)}
+etrim0 trim0 0 vdd 0 {code-2*floor(code/2)}
 vgm_gate gm_gate 0 0
 vgm_drain gm_drain 0 0
 

@@ -32,7 +32,19 @@ def test_code_out_of_range_fails():
         coded_bench.coded_deck(DECK, 16, "h", "c")
 
 
-@pytest.mark.parametrize("deck", sorted((ROOT / "benches").glob("*.sp")), ids=lambda p: p.name)
+# the two stage decks hold the bias generator at code 8 by its wiring; every other deck
+# sets the code through its trim sources
+STAGE_DECKS = [ROOT / "benches" / name for name in ("input_stage_noise.sp", "output_stage_power.sp")]
+CODED_DECKS = [deck for deck in sorted((ROOT / "benches").glob("*.sp")) if deck not in STAGE_DECKS]
+
+
+@pytest.mark.parametrize("deck", STAGE_DECKS, ids=lambda p: p.name)
+def test_stage_decks_hold_the_bias_generator_at_code_8(deck):
+    lines = re.findall(r"^xbias vdd vss (\w+) (\w+) (\w+) (\w+) ", deck.read_text(), re.MULTILINE)
+    assert lines == [("vdd", "vss", "vss", "vss")]
+
+
+@pytest.mark.parametrize("deck", CODED_DECKS, ids=lambda p: p.name)
 def test_bench_trim_pins_follow_the_code(deck):
     """Each bench's trim sources give trim3..trim0 = the binary code, for all 16 codes."""
     text = deck.read_text()
