@@ -99,6 +99,81 @@ total                              13.75       16.61
 The summing sources give more than the architecture's budget (6.4 and 8.2 nV/rtHz). The
 input_noise row is still met: 16.61 nV/rtHz at slow_hot, the worst corner, against 18.
 
+Inner loop of the output stage
+------------------------------
+
+The signal current reaches the two gate nodes gate_p and gate_n through the cascodes
+MPCR and MNCR, and the floating pair MABP and MABN joins the two nodes. With the
+cascodes' output conductances G_p and G_n and the pair's a (MABP, seen from gate_p) and
+b (MABN, seen from gate_n), the determinant of the two nodes is
+G_p G_n + G_p b + G_n a, positive whatever the pair's gm, as long as every current that
+leaves one node through the pair arrives at the other. The low-frequency gain is set by
+that determinant.
+
+MABN does not keep that current. Its drain sits on gate_p and its source on gate_n, so at
+3.6 V it has 2.2 V across it, and impact ionisation sends part of its drain current into
+the substrate. That current falls when gate_n rises (MABN's gate-source voltage falls),
+which acts as a conductance f at gate_n that is negative. We found it by holding both
+gate nodes at their operating voltages, breaking the main loop at inn, and splitting
+every connection of the two nodes and MABN's bulk through its own sensing source; the
+slopes of a DC sweep of each node by 1 mV give each device's share (scratch runs on the
+open_loop netlist at code 8 and mid-supply, stages as schematics, extracted bias
+generator):
+
+==========  ===============  ==============================  ==========================
+corner      MNCR at gate_n   MABN substrate current, f       MABN substrate current
+            (nS)             before the repair (nS)          after the repair (nS)
+==========  ===============  ==============================  ==========================
+tt          38.7             -7.7                            under 0.01 in size
+slow_cold   38.7             -0.07                           under 0.01 in size
+slow_hot    36.1             -0.23                           under 0.01 in size
+fast_cold   46.6             -90.8                           under 0.01 in size
+fast_hot    68.4             -147.6                          +0.19
+==========  ===============  ==============================  ==========================
+
+At fast_cold f is twice G_n, G_n + f is -44 nS and the determinant turns negative. At
+fast_hot it is nearly cancelled, and at every corner part of the gain came from that
+cancellation.
+
+The repair is MABD, a diode-connected PMOS (10u/1u) in MABN's drain, in MABP's n-well on
+gate_p. Its source-gate voltage of about 0.7 V comes off MABN's drain-source voltage (2.2
+to 1.4 V at fast_cold), and MABN's substrate current no longer shows at any corner. At
+slow_cold MABN keeps 0.47 V across it against a saturation voltage of about 0.1 V in weak
+inversion. A PMOS was chosen because holes ionise far less than electrons, and its bulk
+shares the well that MABP already has on gate_p.
+
+The gate_conductance bench gives the net conductance of each gate node with the other
+node free (the determinant over the other node's own admittance, from the currents of
+two holding sources in two 1 Hz ac runs). Before and after, at code 8 (scratch runs of
+the bench deck on the output stage of commit 20d6c4e and of e686958, stages as
+schematics, extracted bias generator):
+
+==========  =====================  =====================
+corner      before: gate_p, gate_n  after: gate_p, gate_n
+            (nS)                    (nS)
+==========  =====================  =====================
+tt          40.0, 51.7             49.1, 54.9
+slow_cold   54.3, 42.2             67.0, 42.0
+slow_hot    35.1, 51.3             39.0, 50.0
+fast_cold   -16.9, -17.5           67.6, 59.0
+fast_hot    35.8, 62.1             99.4, 154.9
+==========  =====================  =====================
+
+The open-loop gain now comes from the cascodes. Over the six common-mode points at code
+8 (scratch copies of the open_loop deck, same netlists), the gain spanned 93.3 to
+135.5 dB before the repair, the highest figures at fast_cold and fast_hot where the
+determinant was nearly cancelled, and spans 92.4 to 105.9 dB after it. The phase at 1 Hz
+is within 1 deg of 0 at every corner and point after the repair, against -178 deg at
+mid-supply and -29 deg at 1.58 V at fast_cold before it. UGF and phase margin moved by
+less than 0.4 deg and 0.1 MHz. Other rows after the repair, from signoff sim on the
+schematic stages: input_noise 16.61 nV/rtHz at slow_hot, step_settling 0.52 us and
+swing_high 18.7 mV (was 14.0) at slow_cold, open_loop_gain 97.7 dB and phase_margin
+65.2 deg at fast_cold.
+
+The project's own row inner_loop_conductance holds the smaller of the two conductances
+above zero at every corner and both codes, and loop_phase_1hz holds the loop's phase at
+1 Hz within 45 deg of 0 at every common-mode point.
+
 Layout of the bias generator
 ----------------------------
 
@@ -579,12 +654,11 @@ Input stage: total gm over the common mode
     one that takes current away near the switch centre) would meet it.
 
 Output stage: inverted open-loop gain at low frequency at fast_cold
-    The open-loop phase at mid-supply starts at -180 deg at fast_cold and reaches -90 deg
-    near 300 Hz (datasheet curve, open_loop bench at both codes). The same shape shows in
-    the output stage alone, so an inner loop there has a gain just above one at that
-    corner. The unity-gain loop is stable, and a scratch step run that drives the input
-    to both rails for 5 us recovers within 1 us at fast_cold. The loop was not traced
-    (case D3 of the design review).
+    The open-loop phase at mid-supply started at -180 deg at fast_cold and reached -90 deg
+    near 300 Hz (datasheet curve, open_loop bench at both codes): a right-half-plane pole
+    near 30 Hz. Cause: the substrate current of MABN, whose drain-source voltage is
+    2.2 V at 3.6 V, acts as a negative conductance at gate_n that outweighs the cascode's
+    (section "Inner loop of the output stage"). Fix: the PMOS diode MABD in MABN's drain.
 
 Not yet done
 ------------
