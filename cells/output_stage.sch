@@ -236,7 +236,7 @@ N 3420 780 3420 810 {lab=vss}
 N 3420 810 3420 1160 {lab=vss}
 T {gm_out above 8.5 mS at tt,
 swing follows} 3530 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 560 2 0 {name=CMP model=cap_cmim w=46u l=46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 560 0 0 {name=CMP model=cap_cmim w=46u l=46u m=1 spiceprefix=X}
 N 3000 590 3420 590 {lab=out}
 N 3420 590 3560 590 {lab=out}
 T {3.2 pF Miller, UGF above
@@ -247,7 +247,7 @@ N 3000 510 3000 530 {lab=miller_p}
 C {lab_pin.sym} 3000 510 0 0 {name=l38 sig_type=std_logic lab=miller_p}
 T {2.9 kOhm, left half-plane
 zero near 18 MHz} 3120 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 620 0 1 {name=CMN model=cap_cmim w=46u l=46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 620 2 1 {name=CMN model=cap_cmim w=46u l=46u m=1 spiceprefix=X}
 T {3.2 pF Miller, UGF above
 6 MHz at slow_hot} 2740 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3000 700 0 0 {name=RZN w=2u l=22u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -256,31 +256,3 @@ C {lab_pin.sym} 3000 670 0 0 {name=l39 sig_type=std_logic lab=miller_n}
 N 3000 730 3000 780 {lab=gate_n}
 T {2.9 kOhm, left half-plane
 zero near 18 MHz} 3120 680 0 0 0.2 0.2 {}
-C {capa.sym} 2800 430 0 0 {name=Cw_gate_p m=1 value=20f}
-C {lab_pin.sym} 2800 460 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {wire about 200 um} 2810 470 0 0 0.2 0.2 {}
-C {capa.sym} 2800 810 0 0 {name=Cw_gate_n m=1 value=20f}
-C {lab_pin.sym} 2800 840 0 0 {name=l41 sig_type=std_logic lab=vss}
-T {wire about 200 um} 2810 850 0 0 0.2 0.2 {}
-C {capa.sym} 1560 490 0 0 {name=Cw_mirror_gate m=1 value=10f}
-C {lab_pin.sym} 1560 520 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {wire about 100 um} 1630 500 0 0 0.2 0.2 {}
-C {capa.sym} 1480 720 0 0 {name=Cw_float_low m=1 value=5f}
-N 1400 690 1480 690 {lab=float_low}
-C {lab_pin.sym} 1480 750 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {wire about 50 um} 1550 730 0 0 0.2 0.2 {}
-C {capa.sym} 960 370 0 0 {name=Cw_isnk_casc m=1 value=10f}
-C {lab_pin.sym} 960 400 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {wire about 100 um} 1030 380 0 0 0.2 0.2 {}
-C {capa.sym} 500 750 0 0 {name=Cw_isrc_casc m=1 value=10f}
-C {lab_pin.sym} 500 780 0 0 {name=l45 sig_type=std_logic lab=vss}
-T {wire about 100 um} 440 800 0 0 0.2 0.2 {}
-C {capa.sym} 1220 990 0 0 {name=Cw_isrc_sum m=1 value=10f}
-C {lab_pin.sym} 1220 1020 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {wire about 100 um} 1150 1040 0 0 0.2 0.2 {}
-C {capa.sym} 240 430 0 0 {name=Cw_isnk_ab m=1 value=8f}
-C {lab_pin.sym} 240 460 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {wire about 80 um} 180 480 0 0 0.2 0.2 {}
-C {capa.sym} 1580 610 0 0 {name=Cw_isrc_ab m=1 value=8f}
-C {lab_pin.sym} 1580 640 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {wire about 80 um} 1650 620 0 0 0.2 0.2 {}
