@@ -1,0 +1,403 @@
+load output_stage
+units microns
+drc off
+snap internal
+
+source layout/place.tcl
+
+set right 325.5
+set top 68.0
+
+# RESISTOR ARRAYS
+# rppd strips 2 um wide at a 2.48 um pitch; x0 is the first strip's centre and yc the
+# centre of the bodies. Pads sit 0.055 to 0.425 um beyond each end of a body.
+proc resistors {name l nx x0 yc} {
+    box values [expr {$x0 - 1.56}] [expr {$yc - $l / 2 - 0.99}] [expr {$x0 - 1.56}] [expr {$yc - $l / 2 - 0.99}]
+    magic::gencell sg13g2::rppd $name w 2.0 l $l bar 0 nx $nx
+}
+
+proc strip_at {x0 k} {
+    return [expr {$x0 + $k * 2.48}]
+}
+
+proc pad_y {yc l end} {
+    if {$end eq "top"} {
+        return [expr {$yc + $l / 2 + 0.24}]
+    }
+    return [expr {$yc - $l / 2 - 0.24}]
+}
+
+# Strips in series, joined on Metal2 at alternate ends; the first joint is at first_end
+proc series {x0 nx yc l first_end} {
+    for {set j 0} {$j < $nx - 1} {incr j} {
+        set end [expr {$j % 2 == 0 ? $first_end : ($first_end eq "top" ? "bottom" : "top")}]
+        set y [pad_y $yc $l $end]
+        rect metal2 [expr {[strip_at $x0 $j] - 0.93}] [expr {$y - 0.185}] \
+            [expr {[strip_at $x0 [expr {$j + 1}]] + 0.93}] [expr {$y + 0.185}]
+    }
+}
+
+# A Metal2 lead from a strip's pad to the height of a track, registered for that track
+proc lead {net x ypad y} {
+    if {$y > $ypad} {
+        rect metal2 [expr {$x - 0.15}] $ypad [expr {$x + 0.15}] [expr {$y + 0.3}]
+    } else {
+        rect metal2 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] $ypad
+    }
+    pad $net $x [expr {$y - 0.3}] [expr {$y + 0.3}]
+}
+
+# Dummy strip: both heads strapped to the guard ring on Metal1
+proc dummy_strip {x yc l side} {
+    foreach y [list [expr {$yc + $l / 2 + 0.095}] [expr {$yc - $l / 2 - 0.385}]] {
+        if {$side eq "left"} {
+            rect metal1 [expr {$x - 2.2}] $y [expr {$x + 0.5}] [expr {$y + 0.29}]
+        } else {
+            rect metal1 [expr {$x - 0.5}] $y [expr {$x + 2.2}] [expr {$y + 0.29}]
+        }
+    }
+}
+
+# WIDE WIRING
+# An array of vias at a 0.5 um pitch over a box
+proc vias {layer x1 y1 x2 y2} {
+    for {set x [expr {$x1 + 0.25}]} {$x < $x2 - 0.2} {set x [expr {$x + 0.5}]} {
+        for {set y [expr {$y1 + 0.25}]} {$y < $y2 - 0.2} {set y [expr {$y + 0.5}]} {
+            via $layer $x $y
+        }
+    }
+}
+
+# A Metal3 band across a device, with via2 arrays on the strips of its net
+proc band {net x1 y1 x2 y2} {
+    global strips
+    rect metal3 $x1 $y1 $x2 $y2
+    foreach strip $strips {
+        lassign $strip snet x sy1 sy2
+        if {$snet eq $net && $x > $x1 && $x < $x2} {
+            for {set y [expr {$y1 + 0.25}]} {$y < $y2 - 0.2} {set y [expr {$y + 0.5}]} {
+                if {$y > $sy1 + 0.15 && $y < $sy2 - 0.15} {
+                    via via2 $x $y
+                }
+            }
+        }
+    }
+}
+
+# Top plate of a cmim brought down to a Metal3 landing at (x, y): a Metal5 island beside
+# the bottom plate, TopVia1, Via4 and Via3, and a TopMetal1 tab over to the plate
+proc top_plate {x y plate_x} {
+    rect metal3 [expr {$x - 0.9}] [expr {$y - 0.7}] [expr {$x + 0.9}] [expr {$y + 0.7}]
+    rect metal4 [expr {$x - 0.9}] [expr {$y - 0.7}] [expr {$x + 0.9}] [expr {$y + 0.7}]
+    rect metal5 [expr {$x - 0.95}] [expr {$y - 1.0}] [expr {$x + 0.95}] [expr {$y + 1.0}]
+    vias via3 [expr {$x - 0.9}] [expr {$y - 0.7}] [expr {$x + 0.9}] [expr {$y + 0.7}]
+    vias via4 [expr {$x - 0.9}] [expr {$y - 0.7}] [expr {$x + 0.9}] [expr {$y + 0.7}]
+    rect via5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    if {$plate_x > $x} {
+        rect metal6 [expr {$x - 0.95}] [expr {$y - 1.2}] $plate_x [expr {$y + 1.2}]
+    } else {
+        rect metal6 $plate_x [expr {$y - 1.2}] [expr {$x + 0.95}] [expr {$y + 1.2}]
+    }
+}
+
+# LEFT BLOCK: cascode and sum-diode bias resistors, straight strips in series
+# RCP 6 x 60 um = 360 um, RCN 8 x 52.5 um = 420 um, RBS 4 x 49.85 um = 199.4 um
+set xrcp 4.06
+set xrcn 21.56
+set xrbs 44.06
+resistors xrcp 60.0 6 $xrcp 34.0
+resistors xrcn 52.5 8 $xrcn 30.25
+resistors xrbs 49.85 4 $xrbs 28.925
+series $xrcp 6 34.0 60.0 bottom
+series $xrcn 8 30.25 52.5 top
+series $xrbs 4 28.925 49.85 top
+lead vdd $xrcp [pad_y 34.0 60.0 top] 67.6
+lead cascode_p_source [strip_at $xrcp 5] [pad_y 34.0 60.0 top] 45.6
+lead cascode_n_source $xrcn [pad_y 30.25 52.5 bottom] 22.2
+lead vss [strip_at $xrcn 7] [pad_y 30.25 52.5 bottom] 0.3
+lead vss $xrbs [pad_y 28.925 49.85 bottom] 0.3
+lead sum_diode_degen [strip_at $xrbs 3] [pad_y 28.925 49.85 bottom] 10.2
+
+# ROW N1: sum diode MBS, then MNL (A) and MNR (B) finger by finger as A B B A repeated
+# thirteen times between two dummies; the right half is mirrored
+set yn1 8.6
+mos xmbs nmos 10 2 4 60.41 $yn1 isrc_sum sum_diode_degen isrc_sum
+mos xdn1l nmos 10 2 1 67.66 $yn1 vss vss vss tie
+for {set k 0} {$k < 52} {incr k} {
+    set cx [expr {71.34 + $k * 3.68}]
+    if {$k % 4 == 0 || $k % 4 == 3} {
+        lassign {dp_n bottom_degen_left xmnl} drain source name
+    } else {
+        lassign {dp_p bottom_degen_right xmnr} drain source name
+    }
+    if {$k < 26} {
+        mos $name$k nmos 10 2 1 $cx $yn1 $drain $source isrc_sum
+    } else {
+        mos $name$k nmos 10 2 1 $cx $yn1 $source $drain isrc_sum
+    }
+}
+mos xdn1r nmos 10 2 1 262.70 $yn1 vss vss vss tie
+
+# RBL and RBR side by side between two dummy strips
+set xrb 267.56
+resistors xrb 30.2 4 $xrb 18.1
+dummy_strip $xrb 18.1 30.2 left
+dummy_strip [strip_at $xrb 3] 18.1 30.2 right
+lead bottom_degen_left [strip_at $xrb 1] [pad_y 18.1 30.2 top] 5.4
+lead bottom_degen_right [strip_at $xrb 2] [pad_y 18.1 30.2 top] 6.6
+lead vss [strip_at $xrb 1] [pad_y 18.1 30.2 bottom] 0.3
+lead vss [strip_at $xrb 2] [pad_y 18.1 30.2 bottom] 0.3
+
+# ROW N2: cascode bias, cascodes, mirror-side floating source, class-AB NMOS and its diode
+set yn2 24.2
+mos xmcn nmos 5.3 0.5 5 57.85 [expr {$yn2 - 2.35}] isrc_casc cascode_n_source isrc_casc
+mos xmncl nmos 10 0.5 10 65.75 $yn2 float_low dp_n isrc_casc
+mos xmncr nmos 10 0.5 10 75.85 $yn2 gate_n dp_p isrc_casc
+mos xmfn nmos 10 1 18 93.97 $yn2 mirror_gate float_low isrc_ab
+mos xmabn nmos 10 1 9 113.90 $yn2 ab_drain gate_n isrc_ab
+mos xd2n nmos 10 1 6 125.55 $yn2 isrc_ab ab_n_mid isrc_ab
+
+# ROW P2: cascode bias, isnk_sum termination and PMOS cascodes in the vdd well; MABD and
+# MABP in a well on gate_p; D2P beside MABP in its own well on ab_p_mid
+set yp2 42.0
+mos xmcp pmos 9.0 0.5 3 57.59 $yp2 isnk_casc cascode_p_source isnk_casc
+mos xmps pmos 10 1 1 62.14 $yp2 isnk_sum vdd isnk_sum tie
+mos xmpcl pmos 10 0.5 15 71.97 $yp2 mirror_gate dn_n isnk_casc
+mos xmpcr pmos 10 0.5 15 87.71 $yp2 gate_p dn_p isnk_casc
+mos xmabd pmos 10 1 1 98.96 $yp2 ab_drain gate_p ab_drain tie
+mos xmabp pmos 10 1 18 114.61 $yp2 gate_n gate_p isnk_ab
+mos xd2p pmos 10 1 12 139.35 $yp2 isnk_ab ab_p_mid isnk_ab
+
+# ROW P1: MPL (A) and MPR (B) finger by finger as A B B A repeated four times between two
+# dummies; the right half is mirrored
+set yp1 57.8
+mos xdp1l pmos 10 1 1 56.96 $yp1 vdd vdd vdd tie
+for {set k 0} {$k < 16} {incr k} {
+    set cx [expr {59.64 + $k * 2.68}]
+    if {$k % 4 == 0 || $k % 4 == 3} {
+        lassign {dn_n top_degen_left xmpl} drain source name
+    } else {
+        lassign {dn_p top_degen_right xmpr} drain source name
+    }
+    if {$k < 8} {
+        mos $name$k pmos 10 1 1 $cx $yp1 $drain $source mirror_gate
+    } else {
+        mos $name$k pmos 10 1 1 $cx $yp1 $source $drain mirror_gate
+    }
+}
+mos xdp1r pmos 10 1 1 102.52 $yp1 vdd vdd vdd tie
+
+# RTL and RTR side by side between two dummy strips, outside the well
+set xrt 107.56
+resistors xrt 17.0 4 $xrt 58.1
+dummy_strip $xrt 58.1 17.0 left
+dummy_strip [strip_at $xrt 3] 58.1 17.0 right
+lead top_degen_left [strip_at $xrt 1] [pad_y 58.1 17.0 bottom] 58.2
+lead top_degen_right [strip_at $xrt 2] [pad_y 58.1 17.0 bottom] 59.4
+lead vdd [strip_at $xrt 1] [pad_y 58.1 17.0 top] 67.6
+lead vdd [strip_at $xrt 2] [pad_y 58.1 17.0 top] 67.6
+
+# WELLS
+rect nwell 55.0 34.05 95.2 66.1
+rect nwell 55.0 49.7 104.3 66.1
+rect nwell 97.1 34.05 128.2 47.9
+rect nwell 130.1 34.05 148.6 47.9
+rect nwell 281.9 47.9 320.8 60.0
+
+# MILLER COMPENSATION: nulling resistors beside the capacitors, bottom plates on out
+set xrzp 157.56
+set xrzn 261.06
+resistors xrzp 22.0 1 $xrzp 51.0
+resistors xrzn 22.0 1 $xrzn 51.0
+lead gate_p $xrzp [pad_y 51.0 22.0 bottom] 38.4
+lead miller_p $xrzp [pad_y 51.0 22.0 top] 63.6
+lead gate_n $xrzn [pad_y 51.0 22.0 bottom] 25.8
+lead miller_n $xrzn [pad_y 51.0 22.0 top] 63.6
+
+box values 161.4 18.4 161.4 18.4
+magic::gencell sg13g2::cap_cmim xcmp w 46 l 46 wmax 46 lmax 46
+box values 210.4 18.4 210.4 18.4
+magic::gencell sg13g2::cap_cmim xcmn w 46 l 46 wmax 46 lmax 46
+rect metal5 208.0 20.0 211.0 64.0
+top_plate 159.85 63.6 163.0
+top_plate 259.15 63.6 256.0
+
+# OUTPUT PAIR: D1N beside MON and D1P beside MOP, at their lengths
+set ymon 10.0
+set ymop 55.0
+mos xd1n nmos 2.5 0.45 1 293.0 5.4 ab_n_mid vss ab_n_mid tie
+mos xmon nmos 10 0.45 16 303.0 $ymon out vss gate_n
+mos xd1p pmos 5.0 0.4 1 284.5 57.0 ab_p_mid vdd ab_p_mid tie
+mos xmop pmos 8 0.4 40 303.03 $ymop out vdd gate_p
+
+# vss: the rail along the bottom edge, MON's source band joined to it, D1N's source
+rect metal3 280.5 0.0 324.5 3.6
+band vss 295.9 5.3 310.1 9.3
+rect metal3 295.9 3.6 310.1 5.3
+rect metal3 293.1 3.6 296.0 4.3
+band vss 293.1 4.2 296.0 4.9
+
+# out: MON's and MOP's drain bands joined by a Metal4 column, which carries out to the
+# right edge and, through a Metal5 strip, to the bottom plates
+band out 295.9 9.9 310.1 14.4
+band out 287.1 51.4 319.2 54.6
+rect metal4 301.5 9.9 304.5 54.6
+vias via3 301.5 9.9 304.5 14.4
+vias via3 301.5 51.4 304.5 54.6
+rect metal4 301.5 28.0 $right 31.0
+rect metal5 257.0 28.0 304.5 31.0
+vias via4 301.5 28.0 304.5 31.0
+
+# vdd: MOP's source band up to the rail along the top edge on Metal4
+band vdd 284.59 55.2 319.2 58.4
+rect metal3 280.5 64.0 324.5 $top
+foreach {x1 x2 y1} {289.0 291.0 55.2 310.0 312.0 55.2 316.5 318.5 48.6} {
+    rect metal4 $x1 $y1 $x2 $top
+    vias via3 $x1 55.2 $x2 58.4
+    vias via3 $x1 64.0 $x2 $top
+}
+foreach x {316.9 317.5 318.1} {
+    via via3 $x 48.8
+}
+
+# TIES
+tie p 2.0 0.1 325.0 0.5
+tie p 55.5 16.2 264.5 16.6
+tie p 55.5 32.8 150.0 33.2
+tie n 56.0 34.8 94.5 35.2
+tie n 97.8 34.8 127.5 35.2 gate_p
+tie n 130.8 34.8 147.9 35.2 ab_p_mid
+tie n 56.0 50.5 103.5 50.9
+tie n 56.0 65.0 103.5 65.4
+tie n 282.6 48.6 320.0 49.0
+
+# substrate tie ring around the output pair
+tie p 280.0 0.1 280.4 67.6
+tie p 324.6 0.1 325.0 67.6
+tie p 280.0 67.2 325.0 67.6
+
+# COLUMNS
+column vss 54.5
+column vss 150.0
+column vss 264.0
+column vdd 63.0
+column vdd 101.0
+column isrc_sum 57.0
+column isnk_casc 58.0
+column isrc_casc 58.5
+column dp_n 61.5
+column dp_p 72.0
+column mirror_gate 66.0
+column mirror_gate 82.0
+column dn_n 70.0
+column dn_p 90.0
+column ab_drain 108.0
+column gate_p 110.0
+column gate_n 112.5
+column isrc_ab 126.0
+column ab_p_mid 135.0
+column isnk_ab 140.0
+column isnk_ab 98.0
+column ab_n_mid 282.0
+column ab_p_mid 283.0
+column gate_p 285.0
+column gate_n 287.0
+
+# TRACKS: bottom rail and row N1
+track vss 0.3 0.0 $right
+track vss 4.2 66.0 265.0
+track bottom_degen_left 5.4 70.0 272.9
+track bottom_degen_right 6.6 70.0 272.9
+track dp_n 7.8 0.0 261.0
+track dp_p 9.0 0.0 261.0
+track sum_diode_degen 10.2 51.0 66.0
+track isrc_sum 11.4 0.0 66.0
+track isrc_sum 15.0 55.5 261.0
+track vss 16.4 54.0 265.0
+
+# TRACKS: row N2
+track dp_n 19.8 60.7 70.8
+track isrc_ab 19.8 120.9 130.5
+track isrc_casc 21.0 0.0 60.4
+track ab_n_mid 21.0 120.9 282.3
+track cascode_n_source 22.2 21.0 61.0
+track float_low 23.4 61.0 107.0
+track dp_p 24.6 71.0 81.0
+track gate_n 25.8 71.0 287.3
+track mirror_gate 27.0 81.0 107.0
+track ab_drain 28.2 107.0 121.0
+track isrc_casc 30.6 55.5 81.0
+track isrc_ab 31.8 0.0 130.5
+track vss 33.0 54.0 150.5
+
+# TRACKS: row P2
+track vdd 35.0 55.5 95.0
+track gate_p 35.0 97.5 127.8
+track ab_p_mid 35.0 130.5 148.3
+track mirror_gate 38.4 64.5 80.0
+track gate_p 38.4 80.6 285.3
+track dn_p 39.6 80.6 95.0
+track gate_n 39.6 97.0 128.0
+track dn_n 40.8 64.5 80.0
+track ab_drain 40.8 97.0 108.5
+track vdd 42.0 55.5 64.5
+track isnk_ab 42.0 129.8 148.5
+track isnk_sum 43.2 0.0 64.2
+track ab_p_mid 43.2 129.8 283.3
+track isnk_casc 44.4 0.0 60.4
+track cascode_p_source 45.6 16.0 61.0
+track isnk_casc 48.2 55.5 95.0
+track isnk_ab 48.2 96.5 148.5
+track isnk_ab 49.4 0.0 100.0
+
+# TRACKS: row P1 and the top
+track vdd 50.7 55.5 104.0
+track vdd 54.6 55.5 104.0
+track dn_n 55.8 0.0 103.5
+track dn_p 57.0 0.0 103.5
+track top_degen_left 58.2 55.5 110.5
+track top_degen_right 59.4 55.5 113.0
+track mirror_gate 64.0 55.5 103.5
+track vdd 65.2 55.5 104.0
+track vdd 67.6 2.0 $right
+
+# TRACKS: Miller capacitors and output pair
+track miller_p 63.6 157.0 160.6
+track miller_n 63.6 258.4 262.0
+track ab_n_mid 6.0 281.7 292.9
+track gate_n 16.2 286.5 311.0
+track vdd 48.8 282.4 320.2
+track ab_p_mid 54.9 282.5 284.3
+track gate_p 60.2 284.5 320.0
+
+draw_columns
+
+# PORTS
+set index 0
+foreach {net layer x1 y1 x2 y2} [list \
+        vdd metal3 300.0 67.0 304.0 $top \
+        vss metal3 300.0 0.0 304.0 1.0 \
+        dn_p metal3 0.0 56.81 1.0 57.19 \
+        dn_n metal3 0.0 55.61 1.0 55.99 \
+        dp_p metal3 0.0 8.81 1.0 9.19 \
+        dp_n metal3 0.0 7.61 1.0 7.99 \
+        out metal4 [expr {$right - 1}] 28.0 $right 31.0 \
+        isnk_sum metal3 0.0 43.01 1.0 43.39 \
+        isrc_sum metal3 0.0 11.21 1.0 11.59 \
+        isnk_casc metal3 0.0 44.21 1.0 44.59 \
+        isrc_casc metal3 0.0 20.81 1.0 21.19 \
+        isnk_ab metal3 0.0 49.21 1.0 49.59 \
+        isrc_ab metal3 0.0 31.61 1.0 31.99] {
+    incr index
+    box values $x1 $y1 $x2 $y2
+    label $net c $layer
+    port make $index
+}
+
+select top cell
+drc check
+drc catchup
+puts "magic drc count: [drc list count total]"
+file mkdir build/gds
+gds write build/gds/output_stage.gds
+quit -noprompt
