@@ -12,7 +12,7 @@ all: netlists layout
 
 netlists: $(NETLISTS)
 
-layout: build/gds/bias_generator.gds
+layout: build/gds/bias_generator.gds build/gds/output_stage.gds
 
 # Magic stops at the first Tcl error without writing the GDS, so an old one is removed first
 build/gds/%.gds: layout/%.tcl layout/add_extblock.py
@@ -25,7 +25,7 @@ build/gds/%.gds: layout/%.tcl layout/add_extblock.py
 rules: layout
 	$(PYTHON) layout/check_rules.py build/gds/bias_generator.gds
 
-doc/bias_generator_layout.png: build/gds/bias_generator.gds layout/plot_layout.py
+doc/%_layout.png: build/gds/%.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@
 
 # xschem can exit 0 without writing a netlist, so the result is checked
