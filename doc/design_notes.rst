@@ -590,3 +590,133 @@ Not yet done
 ------------
 
 The input and output stages are not drawn.
+
+Output stage layout
+-------------------
+
+.. image:: output_stage_layout.png
+
+layout/output_stage.tcl draws the stage with the placement procedures of layout/place.tcl,
+as the bias generator is drawn. ``make layout`` writes build/gds/output_stage.gds. The
+cell is 325.5 um by 68.0 um (22,212 um2 as signoff measures it).
+
+Floorplan, from left to right:
+
+- The long bias resistors, each a set of straight 2 um strips in series joined on Metal2
+  at alternate ends: RCP 6 x 60 um, RCN 8 x 52.5 um and RBS 4 x 49.85 um, which add up to
+  the schematic's 360, 420 and 199.4 um. The folding nodes and the six bias lines enter
+  on the left edge and cross this block on Metal3.
+- Four device rows with vss at the bottom: MBS with the bottom sources MNL and MNR; MCN,
+  the NMOS cascodes, MFN, MABN and D2N; MCP, MPS and the PMOS cascodes in the vdd well,
+  MABD and MABP in a well on gate_p, D2P in its own well on ab_p_mid; the summing mirror
+  MPL and MPR on top. RBL and RBR stand at the right end of their row, RTL and RTR at the
+  right end of theirs outside the well, each pair side by side between two dummy strips.
+- The two 46 um by 46 um cmim capacitors side by side above the bottom sources, between
+  the class-AB devices and the output pair. Their Metal5 bottom plates are joined and
+  taken to out. RZP stands at the left of CMP and RZN at the right of CMN, and each top
+  plate comes down to Metal3 through a TopMetal1 tab and a via stack beside its plate.
+- The output pair inside a substrate tie ring: MON at the bottom with D1N beside it, MOP
+  at the top with D1P beside it in the same well. vss and vdd run as rails along the
+  bottom and top edges over the pair, and out leaves on the right edge on Metal4.
+
+Each n-well tie is on its well's net (gate_p, ab_p_mid, vdd elsewhere). The kit's Magic
+generator limits cap_cmim to 30 um a side, while MIM.g allows 5625 um2 in one device, so
+the capacitors are drawn with wmax and lmax raised to 46 um. MCN (26.5u in three fingers,
+8.83 um each, off the grid) is drawn as five fingers of 5.3 um.
+
+Matching patterns, one letter for each single-finger device (L for MNL or MPL, R for MNR
+or MPR); the right half of each row is drawn as the mirror image of the left:
+
+- Bottom sources, 52 fingers of 10u/2u: MBS, dummy, (L R R L) x 13, dummy.
+- Summing mirror, 16 fingers of 10u/1u: dummy, (L R R L) x 4, dummy.
+- Each translinear diode stands beside the device it copies, at its length and with its
+  gates parallel to the copy's: D1P by MOP, D1N by MON, D2P by MABP, D2N by MABN.
+
+Output current and wire widths
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The step bench was run at the five corners (``signoff sim signoff/kerbuf.toml step
+--corner C``, stages as schematics), and its decks were run again with ngspice in a
+scratch folder with a 0 V source in series with each part of the load. Peaks of the
+current into the load, over both trim codes of each corner:
+
+=========  ============  ==============  ===========
+corner     total (mA)    50 pF (mA)      2 kOhm (mA)
+=========  ============  ==============  ===========
+tt         0.859         0.520           0.680
+slow_cold  0.755         0.478           0.605
+slow_hot   0.809         0.674           0.600
+fast_cold  0.940         0.500           0.759
+fast_hot   1.005         0.666           0.755
+=========  ============  ==============  ===========
+
+The largest is 1.005 mA, into out at fast_hot and code 8. The two parts do not peak at
+the same time. The rule is that of the SG13G2 Process Specification (Rev. 1.2, section
+2.15, Maximum Current Densities, 11 years at 105 C): 1 mA/um on Metal1, 2 mA/um on Metal2
+to Metal5 above 0.3 um of width, and 0.4 mA for each Via1 to Via4. The output device
+that drives the load also carries the other device's idle current, so the paths are sized
+for at least 6 mA, six times the peak:
+
+===========================  =======  =========  ==============
+path                         metal    width      limit
+===========================  =======  =========  ==============
+vdd rail over MOP            Metal3   4.0 um     8.0 mA
+vdd from MOP to the rail     Metal4   3 x 2 um   12 mA
+vss rail under MON           Metal3   3.6 um     7.2 mA
+out between MON and MOP      Metal4   3.0 um     6.0 mA
+out to the right edge        Metal4   3.0 um     6.0 mA
+drain and source bands       Metal3   3.2 um     6.4 mA
+===========================  =======  =========  ==============
+
+Each band reaches its strips through at least 64 via2, and each Metal4 path its bands
+through at least 36 via3 (14 mA). Every Metal2 strip of MON carries at most an eighth
+of the current, well under the 0.6 mA of a 0.2 um line.
+
+Checks
+~~~~~~
+
+``signoff run signoff/kerbuf_output.toml --only drc,lvs,pex`` (13 s) gives no error in the
+kit's DRC deck, an LVS match of 33 devices and 13 ports, and 1513 fF of wiring
+capacitance. ``signoff extract signoff/kerbuf_output.toml output_stage`` gives 257 MOS
+finger devices, 28 rppd strips (four of them shorted dummies), the two cmim and 631 wiring
+capacitors. Our rule script (layout/check_rules.py on build/gds/output_stage.gds) gives
+a largest distance of 14.34 um from N+ to a substrate tie (LU.b) and no wide-metal
+spacing below its limit. The planted fault
+summing_mirror_without_degeneration now patches the drawing as well, and its patched copy
+builds and matches in LVS (31 devices).
+
+With the extracted stage in place of its schematic (a scratch copy of kerbuf.toml with
+the stage's layout key), ``signoff sim ... open_loop`` gives 97.4 dB, 9.90 MHz and
+66.7 deg at fast_cold (code 3), and 94.4 dB, 7.93 MHz and 81.0 deg at slow_hot (code 8),
+the worse code of each corner.
+
+Failures met while drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Drain bands on the wrong device
+    Magic's own check gave 824 errors on the first build, most of them via2 spacing and
+    Metal2 enclosure of via2. Cause: the procedure that draws a Metal3 band with via2
+    arrays over the output devices picked strips by x alone, so MON's band dropped vias
+    at MOP's strip positions and MOP's band at MON's. Fix: a via is placed only where
+    its strip spans it.
+
+N-well ties too near the well edge
+    NW.e1 (0.62 um of NWell around an HV n-tap): the tie rows stood 0.53 um inside their
+    wells. Fix: each well grows to 0.63 um around its ties, and the substrate tie row
+    under the PMOS rows moves 0.2 um down to keep NW.f1.
+
+MABP gate stubs into the RTL and RTR pads
+    23 M2.b errors at the bottom pads of RTL and RTR. Cause: MABP's gate stubs rose to
+    the isnk_ab track that runs under those pads, and several of them overlapped a pad,
+    which shorted isnk_ab to top_degen_left, top_degen_right and the dummy strips. Fix:
+    MABP and D2P reach an isnk_ab track of their own 1.2 um lower, joined to the port
+    track by a Metal4 column.
+
+MCP and D1P 0.5 um above their rows
+    An M2.d error on D1P's gate pad, which its diode strap no longer reached. The
+    instance origins read back from the GDS showed MCP and D1P 0.5 um above their
+    centres. Cause: the mos procedure halves w in Tcl integer arithmetic when w is an
+    odd integer (9 and 5 um here). Fix: the two widths are written as 9.0 and 5.0. The bias generator uses
+    even widths only and is not affected.
+
+After these fixes the kit's DRC deck and LVS passed at their first run.
