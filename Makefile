@@ -6,10 +6,10 @@ PYTHON ?= python3
 XSCHEM := PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-DRAWN := bias_generator input_stage
+DRAWN := bias_generator input_stage output_stage
 # the drawn stages' extractions with their parallel fingers merged, which the amplifier
 # benches simulate (kerbuf/merge_fingers.py)
-MERGED := bias_generator input_stage
+MERGED := bias_generator input_stage output_stage
 CONFIG_bias_generator := signoff/kerbuf_bias.toml
 CONFIG_input_stage := signoff/kerbuf_input.toml
 CONFIG_output_stage := signoff/kerbuf_output.toml
