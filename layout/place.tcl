@@ -18,6 +18,8 @@ proc via {layer x y} {
 # from the finger pitch L + 0.38 um.
 proc mos {name type w l nf cx cy d s g {gate stub}} {
     global strips gates
+    # an odd whole width would halve as an integer below
+    set w [expr {double($w)}]
     set pitch [expr {$l + 0.38}]
     if {$type eq "nmos"} {
         set ox [expr {$nf * $pitch / 2 + 0.15}]
