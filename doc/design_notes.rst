@@ -850,7 +850,8 @@ MCP and D1P 0.5 um above their rows
     An M2.d error on D1P's gate pad, which its diode strap no longer reached. The
     instance origins read back from the GDS showed MCP and D1P 0.5 um above their
     centres. Cause: the mos procedure halves w in Tcl integer arithmetic when w is an
-    odd integer (9 and 5 um here). Fix: the two widths are written as 9.0 and 5.0. The bias generator uses
-    even widths only and is not affected.
+    odd integer (9 and 5 um here). Fix: the two widths are written as 9.0 and 5.0, and
+    the procedure now takes w as a real number. The three drawings are the same on every
+    layer before and after that change (XOR of the GDS files).
 
 After these fixes the kit's DRC deck and LVS passed at their first run.
