@@ -215,6 +215,31 @@ signoff/kerbuf_bias.toml bias_generator`` on the same drawing gives 212 devices 
 2.52 pF of wiring capacitance. The extracted cell holds one device per finger, and each draws
 its own mismatch.
 
+The placement procedures (a device at a centre, a tie row, a via, a track, a column) were
+moved out of this script into layout/place.tcl, which the three layout scripts source, and
+the n-well tie now takes its well's net. An XOR of build/gds/bias_generator.gds built
+before and after the move (klayout.db, every layer of the flattened cell) differs on none of
+its 21 layers, so the drawing is unchanged.
+
+Merged fingers in the amplifier benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic extracts one device per finger: 212 devices in the bias generator, 270 in the input
+stage and 287 in the output stage. With the bias generator and the input stage per finger,
+step took 2 min 46 s and startup_fast 2 min 55 s at slow_cold (one signoff sim each, both
+codes), against the architecture's 3 CPU minutes for a bench. ``make merged`` therefore
+takes each drawn block's extraction from ``signoff extract`` and merges the fingers that
+share model, gate, bulk, channel nets and length into one device with the summed width,
+the finger count and the summed junction areas (kerbuf/merge_fingers.py), and
+signoff/kerbuf.toml simulates those netlists (``extracted``). The wiring capacitances are
+kept as extracted. The bias generator goes from 194 MOS fingers to 39 devices, the input
+stage from 265 to 20, the output stage from 257 to 24. With the input stage merged, step
+and startup_fast at slow_cold took 1 min 46 s and 1 min 28 s with the same figures to
+the last digit printed (0.5289 us, 3.8028 us); with the bias generator merged too, step
+took 34 s, again with the same figure. Mismatch differs in one respect: a merged device
+draws one mismatch sample for its whole area instead of one for each finger, which has
+the same spread.
+
 Schematics
 ----------
 
