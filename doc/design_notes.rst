@@ -234,9 +234,9 @@ the finger count and the summed junction areas (kerbuf/merge_fingers.py), and
 signoff/kerbuf.toml simulates those netlists (``extracted``). The wiring capacitances are
 kept as extracted. The bias generator goes from 194 MOS fingers to 39 devices, the input
 stage from 265 to 20, the output stage from 257 to 24. With the input stage merged, step
-and startup_fast at slow_cold took 1 min 46 s and 1 min 28 s with the same figures to
-the last digit printed (0.5289 us, 3.8028 us); with the bias generator merged too, step
-took 34 s, again with the same figure. Mismatch differs in one respect: a merged device
+and startup_fast at slow_cold took 1 min 46 s and 1 min 28 s, and gave 0.5289 us against
+0.5288 us per finger, and 3.8028 us both; with the bias generator merged too, step took
+34 s and gave 0.5289 us again. Mismatch differs in one respect: a merged device
 draws one mismatch sample for its whole area instead of one for each finger, which has
 the same spread.
 
