@@ -9,6 +9,7 @@ class NetlistError(ValueError):
 
 
 Device = namedtuple("Device", "name drain gate source bulk model width length")
+Resistor = namedtuple("Resistor", "name ends bulk model width length")
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
@@ -28,6 +29,11 @@ def logical_lines(text):
         else:
             lines.append(line.strip())
     return lines
+
+
+def subckt_names(text):
+    return {line.lower().split()[1] for line in logical_lines(text)
+            if line.lower().startswith(".subckt ") and len(line.split()) > 1}
 
 
 def subckt_body(text, name):
@@ -78,6 +84,27 @@ def devices(body, model):
         if value(params.get("m", "1")) != 1:
             raise NetlistError(f"{nodes[0]} has m={params['m']}; the reference is never made with m")
         found.append(Device(nodes[0], *nodes[1:6], value(params["w"]), value(params["l"])))
+    return found
+
+
+def resistors(body, model="rppd"):
+    """Every instance of the kit resistor model in the body lines, with its two ends and its bulk."""
+    found = []
+    for line in body:
+        line = re.sub(r"\s*=\s*", "=", line)
+        words = line.split()
+        nodes = [w for w in words if "=" not in w]
+        if not nodes[0].startswith("x") or nodes[-1] != model:
+            continue
+        if len(nodes) != 5:
+            raise NetlistError(f"{nodes[0]} has {len(nodes) - 2} nodes, a {model} has 3")
+        params = dict(w.split("=", 1) for w in words if "=" in w)
+        for key in ("w", "l"):
+            if key not in params:
+                raise NetlistError(f"{nodes[0]} has no {key}")
+        if value(params.get("m", "1")) != 1:
+            raise NetlistError(f"{nodes[0]} has m={params['m']}; a resistor is never made with m")
+        found.append(Resistor(nodes[0], (nodes[1], nodes[2]), nodes[3], model, value(params["w"]), value(params["l"])))
     return found
 
 
