@@ -4,6 +4,7 @@ The noise bench writes contributions.txt with `print all` after a one-point .noi
 with a summary at every point: one `name = value` line per noise source in V/rtHz at
 out. The total of each element is the line whose name ends at the element (MOS
 "...nsg13_hv_nmos", rppd "...nr1", or a plain resistor); the other lines are its parts.
+The devices of each group are found in $SIGNOFF_NETLIST by their connections (kerbuf.stages).
 """
 
 import math
@@ -11,16 +12,12 @@ import os
 import re
 import sys
 
-GROUPS = [
-    ("source_1k", re.compile(r"^rsource$")),
-    ("load", re.compile(r"^rload$")),
-    ("input_pairs", re.compile(r"^n\.xdut\.xinput\.x(mpp|mpn|mnp|mnn)\.")),
-    ("input_refill", re.compile(r"^n\.xdut\.xinput\.x(mnf|rf|mpf|rfp|mpfp|rfn|mpfn)\.")),
-    ("input_tails_switch_mirror", re.compile(r"^n\.xdut\.xinput\.")),
-    ("summing_sources", re.compile(r"^n\.xdut\.xoutput\.x(mpl|mpr|rtl|rtr|mnl|mnr|rbl|rbr)\.")),
-    ("cascodes_class_ab_output", re.compile(r"^n\.xdut\.xoutput\.")),
-    ("bias_generator", re.compile(r"^n\.xdut\.xbias\.")),
-]
+from kerbuf import netlist, stages
+
+LABELS = ("source_1k", "load", "input_pairs", "input_refill", "input_tails_switch_mirror", "summing_sources",
+          "cascodes_class_ab_output", "bias_generator")
+BENCH_RESISTORS = {"source_1k": "rsource", "load": "rload"}
+DUT = "xdut."
 ELEMENT_TOTAL = re.compile(r"^(n\..*\.(nsg13_hv_nmos|nsg13_hv_pmos|nr1)|[a-z][a-z0-9_]*)$")
 PART_SUFFIX = re.compile(r"_(thermal|1overf)$")
 LINE = re.compile(r"^(\S.*?)\s*=\s*([-+0-9.eE]+)$")
@@ -57,7 +54,22 @@ def parse(text):
     return elements, values["inoise_spectrum"], values["onoise_spectrum"]
 
 
-def rss(elements, onoise, groups=GROUPS):
+def groups(labels, prefix=DUT, wanted=LABELS):
+    """(label, pattern) of each wanted group: the noise elements of its devices, or the bench's own resistor.
+
+    labels maps each device path below kerbuf to its group, and prefix is kerbuf's instance path.
+    """
+    found = []
+    for label in wanted:
+        if label in BENCH_RESISTORS:
+            found.append((label, re.compile(rf"^{BENCH_RESISTORS[label]}$")))
+        else:
+            found.append((label, stages.element_pattern(prefix, [path for path, group in labels.items()
+                                                                 if group == label])))
+    return found
+
+
+def rss(elements, onoise, groups):
     """Root-sum-square of each group at the output, once their total agrees with ngspice's."""
     if onoise <= 0:
         raise NoiseGroupError("the noise totals must be positive")
@@ -75,23 +87,28 @@ def rss(elements, onoise, groups=GROUPS):
     return {label: math.sqrt(square) for label, square in squares.items()}
 
 
-def group(elements, inoise, onoise):
+def group(elements, inoise, onoise, groups):
     """Root-sum-square of each group, referred to the input, in nV/rtHz."""
     if onoise <= 0 or inoise <= 0:
         raise NoiseGroupError("the noise totals must be positive")
     scale = inoise / onoise * 1e9
-    return {label: value * scale for label, value in rss(elements, onoise).items()}
+    return {label: value * scale for label, value in rss(elements, onoise, groups).items()}
 
 
 def main():
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "contributions.txt")
     try:
+        with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+            labels = stages.noise_labels(handle.read())
         with open(path) as handle:
-            groups = group(*parse(handle.read()))
-    except (OSError, NoiseGroupError) as error:
+            found = group(*parse(handle.read()), groups(labels))
+    except KeyError as error:
+        print(f"noise groups: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    except (OSError, netlist.NetlistError, NoiseGroupError) as error:
         print(f"noise groups: {error}", file=sys.stderr)
         return 1
-    for label, value in groups.items():
+    for label, value in found.items():
         print(f"noise_{label}_nv = {value:.4f}")
     return 0
 
