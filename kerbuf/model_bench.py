@@ -5,7 +5,7 @@ import os
 import re
 import sys
 
-from kerbuf import model, netlist, noise_groups, trim, trim_bench
+from kerbuf import model, netlist, noise_groups, stages, trim, trim_bench
 
 ROOT = trim_bench.ROOT
 TOP = os.path.join(ROOT, "cells", "kerbuf.spice")
@@ -15,16 +15,8 @@ FREQUENCY = 100e3
 FIGURE = re.compile(r"^figure (\S+) (\S+)$")
 OUTPUT_SETTLED = 0.1          # V, largest distance of the output from mid-supply in the output stage run
 
-INPUT_GROUPS = [
-    ("input_pairs", re.compile(r"^n\.xinput\.x(mpp|mpn|mnp|mnn)\.")),
-    ("input_refill", re.compile(r"^n\.xinput\.x(mnf|rf|mpf|rfp|mpfp|rfn|mpfn)\.")),
-    ("input_tails_switch_mirror", re.compile(r"^n\.xinput\.")),
-]
-OUTPUT_GROUPS = [
-    ("summing_sources", re.compile(r"^n\.xoutput\.x(mpl|mpr|rtl|rtr|mnl|mnr|rbl|rbr)\.")),
-    ("cascodes_class_ab_output", re.compile(r"^n\.xoutput\.")),
-    ("load", re.compile(r"^rload$")),
-]
+INPUT_GROUPS = ("input_pairs", "input_refill", "input_tails_switch_mirror")
+OUTPUT_GROUPS = ("summing_sources", "cascodes_class_ab_output", "load")
 FOLDING = ("dn_p", "dn_n", "dp_p", "dp_n")
 FOLD_SIGN = {"dn_p": -1, "dn_n": 1, "dp_p": -1, "dp_n": 1}    # signal current adds in this sum
 
@@ -93,22 +85,21 @@ def kit_mismatch(header):
     return coefficients
 
 
-def kit_devices(text, cell):
-    """Every sg13_hv device of cell by its name without the x, as (model, width, length, source net)."""
-    _, body = netlist.subckt_body(text, cell)
-    found = {}
-    for kind in ("sg13_hv_nmos", "sg13_hv_pmos"):
-        for device in netlist.devices(body, kind):
-            found[device.name[1:]] = (kind, device.width, device.length, device.source)
-    return found
+def kit_devices(text, cell, names, schematic=None, top=None):
+    """The devices of each schematic name (without the x), found by their connections in the cell's own subcircuit."""
+    view = stages.view(text, cell, schematic, top)
+    if view.flat:
+        raise ModelBenchError(f"the stage runs need {cell} as its own subcircuit, the netlist holds kerbuf flat")
+    found = view.named([f"x{name}" for name in names])
+    return {name: found[f"x{name}"] for name in names}
 
 
 def source_nets(devices, degenerated):
-    """Inner source nets of the devices that may have a source resistor (a source on the rail has none)."""
+    """Source nodes of the devices that may have a source resistor (a source on the rail has none)."""
     nets = {}
-    for name, (kind, _, _, source) in devices.items():
-        if degenerated[name] and source != RAILS[kind]:
-            nets[name] = source
+    for name, found in devices.items():
+        if degenerated[name] and found.source != RAILS[found.model]:
+            nets[name] = found.source
     return nets
 
 
@@ -122,18 +113,14 @@ def monitor_fingers(text):
     return found
 
 
-def device_probe(path, name, kind, quantity):
-    return f"@n.{path}.x{name}.n{kind}[{quantity}]"
-
-
-def device_lines(path, devices, degenerated):
-    """Control lines printing gm and current of each device, and the voltage of its inner source net."""
+def device_lines(devices, degenerated):
+    """Control lines printing gm and current of each device summed over its fingers, and its source voltage."""
     lines = []
-    for name, (kind, _, _, _) in devices.items():
-        lines += echo(f"gm_{name}", device_probe(path, name, kind, "gm"))
-        lines += echo(f"id_{name}", f"abs({device_probe(path, name, kind, 'ids')})")
-    for name, net in source_nets(devices, degenerated).items():
-        lines += echo(f"source_{name}", f"v({path}.{net})")
+    for name, found in devices.items():
+        lines += echo(f"gm_{name}", stages.gm_sum("", found))
+        lines += echo(f"id_{name}", stages.current_sum("", found))
+    for name, node in source_nets(devices, degenerated).items():
+        lines += echo(f"source_{name}", f"v({node})")
     return lines
 
 
@@ -203,7 +190,7 @@ def input_deck(header, cells, lines, folding, devices):
              ".options method=gear reltol=1e-4 rshunt=1e12", ".control", "set num_threads=1", "op"]
     for node in FOLDING:
         text += echo(f"current_{node}", f"i(v{node})")
-    text += device_lines("xinput", devices, OFFSET_INPUT)
+    text += device_lines(devices, OFFSET_INPUT)
     text += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"] + echo("gm_input", "real(v(fold))")
     for node in FOLDING:
         text += echo(f"transconductance_{node}", f"real(i(v{node}))")
@@ -245,7 +232,7 @@ def output_deck(header, cells, lines, stage, devices):
     text += echo("out_offset", "v(out) - v(common)")
     for node in FOLDING:
         text += echo(f"v_{node}", f"v({node})")
-    text += device_lines("xoutput", devices, OFFSET_OUTPUT)
+    text += device_lines(devices, OFFSET_OUTPUT)
     text += [f"noise v(out) vinput lin 1 {FREQUENCY:g} {FREQUENCY:g} 1", "print all > output_noise.txt",
              ".endc", ".end"]
     return "\n".join(text) + "\n"
@@ -263,7 +250,10 @@ def output_run(folder, header, cells, lines, stage, devices):
 
 
 def group_noise(path, groups, scale):
-    """Root-sum-square noise of each group in a block's .noise contributions, times scale."""
+    """Root-sum-square noise of each group in a block's .noise contributions, times scale.
+
+    groups are (label, pattern) pairs as kerbuf.noise_groups.groups gives them.
+    """
     with open(path) as handle:
         elements, inoise, onoise = noise_groups.parse(handle.read())
     factor = scale(inoise, onoise)
@@ -308,14 +298,14 @@ def offset_devices(runs, devices, mismatch, vdd):
     runs maps each device name to the figures of the block run that holds it.
     """
     found = []
-    for name, (kind, width, length, _) in devices.items():
+    for name, device in devices.items():
         figures = runs[name]
         resistance = 0.0
         if f"source_{name}" in figures:
-            rail = vdd if RAILS[kind] == "vdd" else 0.0
+            rail = vdd if RAILS[device.model] == "vdd" else 0.0
             resistance = abs(figures[f"source_{name}"] - rail) / figures[f"id_{name}"]
-        found.append(model.Device(name, figures[f"gm_{name}"], figures[f"id_{name}"], width, length, resistance,
-                                  mismatch[kind]))
+        found.append(model.Device(name, figures[f"gm_{name}"], figures[f"id_{name}"], device.width, device.length,
+                                  resistance, mismatch[device.model]))
     return found
 
 
@@ -362,13 +352,9 @@ def main():
             cells_text = handle.read()
         temp_c, vdd = corner_of(header_text)
         mismatch = kit_mismatch(header_text)
-        stage_devices = {name: entry for name, entry in kit_devices(cells_text, "input_stage").items()
-                         if name in OFFSET_INPUT}
-        summing_devices = {name: entry for name, entry in kit_devices(cells_text, "output_stage").items()
-                           if name in OFFSET_OUTPUT}
-        for wanted, found in ((OFFSET_INPUT, stage_devices), (OFFSET_OUTPUT, summing_devices)):
-            if set(wanted) != set(found):
-                raise ModelBenchError(f"no device {', '.join(sorted(set(wanted) - set(found)))} in the stages")
+        stage_devices = kit_devices(cells_text, "input_stage", OFFSET_INPUT)
+        summing_devices = kit_devices(cells_text, "output_stage", OFFSET_OUTPUT)
+        labels = stages.noise_labels(cells_text)
 
         # the stage runs are repeated once with the folding node voltages of the output stage
         bias, tester, m1_gm, m1 = bias_run(folder, header, cells_text, cells, vdd)
@@ -380,9 +366,10 @@ def main():
         output = output_run(folder, header, cells, bias, stage, summing_devices)
 
         gm_input = stage["gm_input"]
-        current_noise = group_noise(os.path.join(folder, "input_noise.txt"), INPUT_GROUPS,
-                                    lambda inoise, onoise: 1.0)
-        current_noise.update(group_noise(os.path.join(folder, "output_noise.txt"), OUTPUT_GROUPS,
+        current_noise = group_noise(os.path.join(folder, "input_noise.txt"),
+                                    noise_groups.groups(labels, "", INPUT_GROUPS), lambda inoise, onoise: 1.0)
+        current_noise.update(group_noise(os.path.join(folder, "output_noise.txt"),
+                                         noise_groups.groups(labels, "", OUTPUT_GROUPS),
                                          lambda inoise, onoise: inoise / onoise * gm_input))
         noise = model.input_noise(gm_input, current_noise, SOURCE_RESISTANCE, temp_c)
         transistors = amplifier_run(folder, header, cells)

@@ -1,10 +1,15 @@
 import os
+from pathlib import Path
 
 import pytest
 
-from kerbuf import model_bench, noise_groups
+from kerbuf import model_bench, noise_groups, stages
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+SCHEMATIC = Path(CASES, "stages_schematic.spice").read_text()
+SCHEMATICS = {cell: SCHEMATIC for cell in ("bias_generator", "input_stage", "output_stage")}
+TOP = Path(CASES, "..", "..", "cells", "kerbuf.spice").read_text()
+INPUT = noise_groups.groups(stages.noise_labels(SCHEMATIC, SCHEMATICS, TOP), "", model_bench.INPUT_GROUPS)
 KIT_HEADER = ".lib {}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt\n.temp 27\n.param vdd=3.3\n".format(
     os.environ.get("PDK_ROOT", "/opt/pdk"))
 
@@ -68,7 +73,7 @@ def test_curvature_with_swapped_points_fails():
 
 
 def test_group_noise_of_a_block():
-    groups = model_bench.group_noise(os.path.join(CASES, "model_block_noise.txt"), model_bench.INPUT_GROUPS,
+    groups = model_bench.group_noise(os.path.join(CASES, "model_block_noise.txt"), INPUT,
                                      lambda inoise, onoise: 1.0)
     assert groups["input_pairs"] == pytest.approx(3e-12)
     assert groups["input_refill"] == pytest.approx(4e-12)
@@ -76,33 +81,33 @@ def test_group_noise_of_a_block():
 
 
 def test_group_noise_scale_is_applied():
-    groups = model_bench.group_noise(os.path.join(CASES, "model_block_noise.txt"), model_bench.INPUT_GROUPS,
+    groups = model_bench.group_noise(os.path.join(CASES, "model_block_noise.txt"), INPUT,
                                      lambda inoise, onoise: inoise / onoise)
     assert groups["input_pairs"] == pytest.approx(3e-12 * 2.5e-8 / 5e-12)
 
 
 def test_element_outside_the_block_fails():
     with pytest.raises(noise_groups.NoiseGroupError, match="no group"):
-        model_bench.group_noise(os.path.join(CASES, "model_block_noise_stray.txt"), model_bench.INPUT_GROUPS,
+        model_bench.group_noise(os.path.join(CASES, "model_block_noise_stray.txt"), INPUT,
                                 lambda inoise, onoise: 1.0)
 
 
 def test_groups_short_of_the_total_fail():
     with pytest.raises(noise_groups.NoiseGroupError, match="ngspice"):
-        model_bench.group_noise(os.path.join(CASES, "model_block_noise_short.txt"), model_bench.INPUT_GROUPS,
+        model_bench.group_noise(os.path.join(CASES, "model_block_noise_short.txt"), INPUT,
                                 lambda inoise, onoise: 1.0)
 
 
 def test_missing_noise_file_fails(tmp_path):
     with pytest.raises(OSError):
-        model_bench.group_noise(str(tmp_path / "none.txt"), model_bench.INPUT_GROUPS, lambda inoise, onoise: 1.0)
+        model_bench.group_noise(str(tmp_path / "none.txt"), INPUT, lambda inoise, onoise: 1.0)
 
 
 def test_garbled_noise_file_fails(tmp_path):
     path = tmp_path / "garbled.txt"
     path.write_text("inoise_spectrum = 1e-9\nonoise_spectrum 1e-9\n")
     with pytest.raises(noise_groups.NoiseGroupError):
-        model_bench.group_noise(str(path), model_bench.INPUT_GROUPS, lambda inoise, onoise: 1.0)
+        model_bench.group_noise(str(path), INPUT, lambda inoise, onoise: 1.0)
 
 
 STAGE = {"current_dn_p": -12e-6, "current_dn_n": -13e-6, "current_dp_p": 24e-6, "current_dp_n": 25e-6,
@@ -128,6 +133,10 @@ def test_input_deck_sums_the_folding_currents_with_the_signal_signs():
     assert "iisrc_in vdd isrc_in 7e-06" in deck
 
 
+def device(kind, source):
+    return stages.Found(("x",), kind, [], ["x"], 10e-6, 1e-6, source)
+
+
 def test_source_resistance_of_a_degenerated_device():
     mismatch = {"sg13_hv_pmos": model_bench.model.Mismatch(0.0045, 0.004, 3e-9, 3e-9),
                 "sg13_hv_nmos": model_bench.model.Mismatch(0.007, 0.005, 3e-9, 3e-9)}
@@ -137,7 +146,7 @@ def test_source_resistance_of_a_degenerated_device():
         figures[f"gm_{name}"] = 1e-4
         figures[f"id_{name}"] = 1e-5
         kind = "sg13_hv_pmos" if name.startswith("mp") else "sg13_hv_nmos"
-        devices[name] = (kind, 10e-6, 1e-6, "net")
+        devices[name] = device(kind, "net")
     runs = {name: figures for name in devices}
     found = {device.name: device for device in model_bench.offset_devices(runs, devices, mismatch, 3.3)}
     assert found["mpp"].degeneration == 0.0
@@ -148,7 +157,25 @@ def test_source_resistance_of_a_degenerated_device():
 
 
 def test_source_nets_skip_pairs_and_rails():
-    devices = {"mpp": ("sg13_hv_pmos", 1e-6, 1e-6, "tail_p"), "mpl": ("sg13_hv_pmos", 1e-6, 1e-6, "top_degen_left"),
-               "mpr": ("sg13_hv_pmos", 1e-6, 1e-6, "vdd"), "mnl": ("sg13_hv_nmos", 1e-6, 1e-6, "vss")}
+    devices = {"mpp": device("sg13_hv_pmos", "xinput.tail_p"), "mpl": device("sg13_hv_pmos", "xoutput.top_degen_left"),
+               "mpr": device("sg13_hv_pmos", "vdd"), "mnl": device("sg13_hv_nmos", "vss")}
     degenerated = {"mpp": False, "mpl": True, "mpr": True, "mnl": True}
-    assert model_bench.source_nets(devices, degenerated) == {"mpl": "top_degen_left"}
+    assert model_bench.source_nets(devices, degenerated) == {"mpl": "xoutput.top_degen_left"}
+
+
+def test_stage_devices_of_renumbered_fingers():
+    text = Path(CASES, "stages_fingers.spice").read_text()
+    devices = model_bench.kit_devices(text, "input_stage", model_bench.OFFSET_INPUT, SCHEMATIC, TOP)
+    assert list(devices) == list(model_bench.OFFSET_INPUT)
+    assert devices["mpp"].width == pytest.approx(250e-6) and len(devices["mpp"].fingers) == 25
+    assert devices["mpfn"].source == "xinput.refill_n"
+    lines = model_bench.device_lines(devices, model_bench.OFFSET_INPUT)
+    gm = next(line for line in lines if line.startswith("let value =") and "xinput.x" in line)
+    assert gm.count("[gm]") == 25
+    assert "let value = v(xinput.refill_p)" in lines
+
+
+def test_stage_runs_need_the_stage_subcircuit():
+    text = Path(CASES, "stages_flat.spice").read_text()
+    with pytest.raises(model_bench.ModelBenchError, match="own subcircuit"):
+        model_bench.kit_devices(text, "input_stage", model_bench.OFFSET_INPUT, SCHEMATIC, TOP)
