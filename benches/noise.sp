@@ -36,10 +36,11 @@ set top = "$&top"
 set middle = "$&middle"
 
 * switch edges and centre: 10%, 90% and 50% of the current that the switch takes from the
-* PMOS tail; both pairs conduct at the centre, where the total gm peaks
-save @n.xdut.xinput.xmsw.nsg13_hv_pmos[ids]
+* PMOS tail; both pairs conduct at the centre, where the total gm peaks. The coded bench
+* writes in the switch's fingers, found in the netlist by their connections.
+save {switch_vectors}
 dc vsource 0.3 $top 0.01
-let switch = abs(@n.xdut.xinput.xmsw.nsg13_hv_pmos[ids])
+let switch = {switch_current}
 let switch_max = vecmax(switch)
 * a failed meas leaves its zero, and a failed point or measure prints no figure
 set failed = 0
@@ -60,7 +61,7 @@ set edge_centre = "$&edge_centre"
 
 set worst = 0
 set worst_cm = $middle
-* the sweep above saved one device current only; the noise run needs its own vectors
+* the sweep above saved the switch currents only; the noise run needs its own vectors
 save all
 foreach cm 0.3 $edge_low $edge_centre $middle $edge_high $top
   alter vsource dc=$cm

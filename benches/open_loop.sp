@@ -41,10 +41,11 @@ set top = "$&top"
 set middle = "$&middle"
 
 * switch edges and centre: 10%, 90% and 50% of the current that the switch takes from the
-* PMOS tail; both pairs conduct at the centre, where the total gm peaks
-save @n.xdut.xinput.xmsw.nsg13_hv_pmos[ids]
+* PMOS tail; both pairs conduct at the centre, where the total gm peaks. The coded bench
+* writes in the switch's fingers, found in the netlist by their connections.
+save {switch_vectors}
 dc vsource 0.3 $top 0.01
-let switch = abs(@n.xdut.xinput.xmsw.nsg13_hv_pmos[ids])
+let switch = {switch_current}
 let switch_max = vecmax(switch)
 * a failed meas leaves its zero, and a failed point or measure prints no figure
 set failed = 0

@@ -2,7 +2,10 @@
 
 A part ships at the code that the tester's trim picks for its process, not at code 8, so
 every amplifier row is judged at both. The deck is a plain bench with the line
-``.param code=8``; this command bench first simulates the tester's monitor measurement
+``.param code=8``. Where it names {switch_vectors} and {switch_current}, they are
+replaced by the ids vectors of the input stage's switch fingers, found in the simulated
+netlist by their connections, and by their summed current. This command bench first
+simulates the tester's monitor measurement
 (bias_generator alone, 27 C, 3.3 V, this corner's process and mismatch sample), runs the
 trim procedure on it, then runs the deck once for each distinct code, with the deck's own
 post step (if any) after each run, and prints for every named figure the worse of the two.
@@ -20,11 +23,12 @@ import shutil
 import subprocess
 import sys
 
-from kerbuf import netlist, trim, trim_bench
+from kerbuf import netlist, stages, trim, trim_bench
 
 UNTRIMMED = 8
 CODE_LINE = re.compile(r"^\.param code=8\s*$", re.MULTILINE)
 TOP_INCLUDE = re.compile(r"^\.include \.\./cells/kerbuf\.spice\s*$", re.MULTILINE)
+PROBE_TOKEN = re.compile(r"\{(switch_\w+)\}")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 RULES = ("max", "min", "abs")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -34,8 +38,20 @@ class CodedBenchError(RuntimeError):
     pass
 
 
-def coded_deck(text, code, header, cells):
-    """The deck at one trim code, with the corner's header and the cells in front."""
+def probes(text, cells_text, schematic=None, top=None):
+    """The switch probes that the deck asks for, from the simulated netlist."""
+    if not PROBE_TOKEN.search(text):
+        return {}
+    vectors, current = stages.switch_probe(cells_text, schematic=schematic, top=top)
+    return {"switch_vectors": vectors, "switch_current": current}
+
+
+def coded_deck(text, code, header, cells, filled=None):
+    """The deck at one trim code, with the corner's header and the cells in front, and its probes filled in."""
+    filled = filled or {}
+    for token in sorted(set(PROBE_TOKEN.findall(text))):
+        if token not in filled:
+            raise CodedBenchError(f"the deck asks for {{{token}}}, which the coded bench does not give")
     if len(CODE_LINE.findall(text)) != 1:
         raise CodedBenchError("the deck needs exactly one line '.param code=8'")
     if len(TOP_INCLUDE.findall(text)) != 1:
@@ -46,6 +62,7 @@ def coded_deck(text, code, header, cells):
     body = CODE_LINE.sub(f".param code={code}", body)
     top = os.path.join(ROOT, "cells", "kerbuf.spice")
     body = TOP_INCLUDE.sub(f".include {top}", body)
+    body = PROBE_TOKEN.sub(lambda match: filled[match.group(1)], body)
     return f"{title} (code {code})\n.include {header}\n.include {cells}\n{body}"
 
 
@@ -89,8 +106,9 @@ def parse_rules(items):
     return rules
 
 
-def run_code(folder, text, code, header, cells, post):
-    output = trim_bench.run_ngspice(folder, coded_deck(text, code, header, cells), f"code{code}")
+def run_code(folder, text, code, header, cells, post, filled):
+    clear_data(folder)
+    output = trim_bench.run_ngspice(folder, coded_deck(text, code, header, cells, filled), f"code{code}")
     found = figures(output)
     if post:
         result = subprocess.run(shlex.split(post), cwd=ROOT, capture_output=True, text=True,
@@ -104,11 +122,21 @@ def run_code(folder, text, code, header, cells, post):
     return found
 
 
+def data_files(folder):
+    return [name for name in sorted(os.listdir(folder))
+            if (name.endswith(".dat") or name.startswith("curve_")) and not name.startswith("code")]
+
+
+def clear_data(folder):
+    """Remove the data files of the run at the other code, so that a run that writes none fails its post step."""
+    for name in data_files(folder):
+        os.remove(os.path.join(folder, name))
+
+
 def keep_data(folder, code):
     """Copy the run's data files to codeN_NAME, because the run at the other code overwrites them."""
-    for name in sorted(os.listdir(folder)):
-        if (name.endswith(".dat") or name.startswith("curve_")) and not name.startswith("code"):
-            shutil.copyfile(os.path.join(folder, name), os.path.join(folder, f"code{code}_{name}"))
+    for name in data_files(folder):
+        shutil.copyfile(os.path.join(folder, name), os.path.join(folder, f"code{code}_{name}"))
 
 
 def main(argv=None):
@@ -126,10 +154,18 @@ def main(argv=None):
         rules = parse_rules(args.figures)
         with open(os.path.join(ROOT, args.deck)) as handle:
             text = handle.read()
+        with open(cells) as handle:
+            filled = probes(text, handle.read())
         chosen = trim_bench.tester_code(folder, header, cells)
-        runs = {}
+        # a failed post step at one code still lets the other code run, so that both logs are there
+        runs, failures = {}, []
         for code in sorted({UNTRIMMED, chosen.code}):
-            runs[code] = run_code(folder, text, code, header, cells, args.post)
+            try:
+                runs[code] = run_code(folder, text, code, header, cells, args.post, filled)
+            except CodedBenchError as error:
+                failures.append(str(error))
+        if failures:
+            raise CodedBenchError("; ".join(failures))
         result = worst(runs, rules)
     except (OSError, subprocess.TimeoutExpired, netlist.NetlistError, trim_bench.BenchError,
             trim.TrimFileError, CodedBenchError) as error:

@@ -79,3 +79,42 @@ def test_data_files_are_kept_for_each_code(tmp_path):
     assert (tmp_path / "code8_curve_open_loop.txt").exists()
     assert not (tmp_path / "code11_code8_step.dat").exists()
     assert not (tmp_path / "code8_code8.log").exists()
+
+
+def test_previous_run_data_is_cleared(tmp_path):
+    for name in ("loop_1.dat", "loop_points.dat", "curve_open_loop.txt", "code8_loop_1.dat", "tester.csv"):
+        (tmp_path / name).write_text("1\n")
+    coded_bench.clear_data(str(tmp_path))
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["code8_loop_1.dat", "tester.csv"]
+
+
+SWITCH_DECK = DECK.replace(".end\n", "save {switch_vectors}\nlet switch = {switch_current}\n.end\n")
+CASES = ROOT / "tests" / "cases"
+
+
+def test_switch_probes_are_written_into_the_deck():
+    found = {"switch_vectors": "@a[ids] @b[ids]", "switch_current": "abs(@a[ids]) + abs(@b[ids])"}
+    lines = coded_bench.coded_deck(SWITCH_DECK, 8, "h", "c", found).splitlines()
+    assert "save @a[ids] @b[ids]" in lines
+    assert "let switch = abs(@a[ids]) + abs(@b[ids])" in lines
+
+
+def test_deck_asking_for_a_probe_not_given_fails():
+    with pytest.raises(coded_bench.CodedBenchError, match="switch_current"):
+        coded_bench.coded_deck(SWITCH_DECK, 8, "h", "c", {"switch_vectors": "@a[ids]"})
+
+
+def test_switch_probes_from_renumbered_fingers():
+    found = coded_bench.probes(SWITCH_DECK, (CASES / "stages_fingers.spice").read_text(),
+                               (CASES / "stages_schematic.spice").read_text(), (ROOT / "cells" / "kerbuf.spice").read_text())
+    assert len(found["switch_vectors"].split()) == 21
+    assert found["switch_current"].count("abs(") == 21
+
+
+def test_deck_without_probes_needs_no_netlist():
+    assert coded_bench.probes(DECK, "") == {}
+
+
+@pytest.mark.parametrize("deck", sorted((ROOT / "benches").glob("*.sp")), ids=lambda p: p.name)
+def test_amplifier_decks_name_no_stage_device(deck):
+    assert not re.search(r"@n\.xdut\.x(input|output)\.", deck.read_text(), re.IGNORECASE)
