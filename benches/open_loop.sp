@@ -62,40 +62,25 @@ set edge_low = "$&edge_low"
 set edge_high = "$&edge_high"
 set edge_centre = "$&edge_centre"
 
-set worst_gain = 1000
-set worst_ugf = 1e12
-set worst_pm = 1000
+* loop gain at each point for the post step (kerbuf.loop_gain), which measures it
+set point = 0
 save all
-foreach cm 0.3 $edge_low $edge_centre $middle $edge_high $top
-  alter vsource dc=$cm
-  ac dec 20 1 1G
-  let loop = -v(out) / v(inn)
-  let loop_db = db(loop)
-  let phase = 180 / pi * cph(loop)
-  let phase = phase - 360 * floor((phase[0] + 180) / 360)
-  let gain = -1e30
-  let ugf = 0
-  let phase_ugf = -1e30
-  meas ac gain find loop_db at=1
-  meas ac ugf when loop_db=0 fall=1
-  meas ac phase_ugf find phase at=ugf
-  if gain < -1e29 | ugf <= 0 | phase_ugf < -1e29
-    set failed = 1
+if $failed = 0
+  foreach cm 0.3 $edge_low $edge_centre $middle $edge_high $top
+    alter vsource dc=$cm
+    ac dec 20 1 1G
+    let loop = -v(out) / v(inn)
+    let loop_real = real(loop)
+    let loop_imag = imag(loop)
+    let common = loop_real * 0 + $cm
+    let index = $point + 1
+    set point = "$&index"
+    wrdata loop_{$point}.dat loop_real loop_imag common
+    * no plot of this point is left for a failed run at the next point to read
+    destroy all
   end
-  let pm = 180 + phase_ugf
-  echo "open loop at $cm V: $&gain dB, $&ugf Hz, $&pm deg"
-  if gain < $worst_gain
-    set worst_gain = "$&gain"
-  end
-  if ugf < $worst_ugf
-    set worst_ugf = "$&ugf"
-  end
-  if pm < $worst_pm
-    set worst_pm = "$&pm"
-  end
-  * no plot of this point is left for a failed run at the next point to read
-  destroy all
 end
+
 * loop gain curve at mid-supply for the datasheet
 alter vsource dc=$middle
 ac dec 20 1 1G
@@ -106,15 +91,11 @@ let phase = phase - 360 * floor((phase[0] + 180) / 360)
 wrdata curve_open_loop.txt loop_db phase
 destroy all
 
+* the post step reads the number of points from this file, so it is written last
 if $failed = 1
-  echo "error: a measure failed; no figure printed"
+  echo "error: a switch edge was not found; no loop gain written"
 else
-  let gain_db = $worst_gain
-  let ugf_mhz = $worst_ugf / 1e6
-  let pm_deg = $worst_pm
-  echo "gain_db = $&gain_db"
-  echo "ugf_mhz = $&ugf_mhz"
-  echo "pm_deg = $&pm_deg"
+  echo "$point" > loop_points.dat
 end
 .endc
 .end
