@@ -549,6 +549,99 @@ on-resistance is 0.401% of R_S with ss and bcs passives at 105 C (aim 0.4%). Bot
 they are. The input stage's gm spread is 18.5% to 29.2% over the six crossings (input
 stage block bench).
 
+Stage devices found by their connections (M1)
+---------------------------------------------
+
+Magic renumbers every device and extracts one per finger, so no bench may find a stage
+device by its schematic name. kerbuf/stages.py takes the stage's schematic netlist from
+build/netlist as the reference: devices of identical model, channel nets, gate and bulk
+form one class (XMPT1 to XMPT7 are one), and in the simulated netlist every device of the
+class is found, its widths summed, and the total and the length checked against the
+schematic's. An rppd resistor is found by its two ends, w and l; only the resistors of the
+named noise groups must be found whole, since a drawn strip may be cut into segments. The
+same look-up works when the macro is extracted flat, with the stage's inner nets named
+xinput_steer and its ports on the top-level nets of cells/kerbuf.spice.
+
+- The coded bench finds the switch XMSW and writes the save line and the summed current of
+  its fingers into noise.sp and open_loop.sp in place of {switch_vectors} and
+  {switch_current}.
+- The noise groups of the noise bench and of the model bench follow from the devices
+  found. Every other device of a stage falls to that stage's remaining group.
+- The model bench sums gm and current over the fingers of each offset device and reads
+  its source voltage at the schematic's source net. Its stage runs place each stage
+  alone, so it needs the stages as subcircuits of their own.
+
+We proved it before any stage is drawn on two copies of the stage netlists, written by
+tests/cases/make_stage_cases.py: one renumbered (devices renamed X0, X1, ... and shuffled),
+and one split into fingers of w/ng, every second finger with drain and source swapped
+and each with its share of the junction areas. The three benches were run by their
+command lines at tt with the header and cells of a ``signoff sim`` run (extracted bias
+generator), the stage subcircuits replaced. Trim code 8 in every run.
+
+==============================  ==========  ===========  ==========
+figure                          schematic   renumbered   fingers
+==============================  ==========  ===========  ==========
+vn_100k_nv (noise)              13.7485     13.7485      13.6652
+noise_input_pairs_nv            8.7012      8.7012       8.6112
+noise_summing_sources_nv        9.4967      9.4967       9.4585
+gain_db (open_loop)             97.608      97.608       97.6072
+ugf_mhz                         9.56161     9.56161      9.53263
+pm_deg                          73.7189     73.7189      72.5006
+phase_1hz_deg                   0.830742    0.830742     0.831315
+vn_100k_nv_model (model)        13.6727     13.6727      13.5904
+vn_100k_nv_transistors          13.6751     13.6751      13.5928
+noise_error_db                  0.0015      0.0015       0.0015
+vos_sigma_mv_model              0.6247      0.6247       0.6247
+gm_input_us                     407.9770    407.9770     407.9780
+==============================  ==========  ===========  ==========
+
+The renumbered copy gives every figure of the three benches unchanged. The finger copy
+is not quite the same circuit, because the kit's gate resistance (rgo, rshg) and bulk
+and well resistances (rbulko and rwello, 0.002 ng/w) are set per instance, and the NMOS
+fringe capacitance cfrw is divided by ng. Its channel, flicker and induced gate noise of
+the input pairs are equal to five digits (6.6889, 3.9732 and 3.6766 nV/rtHz at out),
+while the gate resistance noise falls from 1.08 to 0.27 nV/rtHz and the bulk and well
+noise from 0.49 to 0.11 nV/rtHz each. A plain deck with no look-up shows the same shift
+of the loop at mid-supply (9.5616 to 9.5326 MHz). A Magic extraction writes one-finger
+devices too, so the drawn stages will show these differences in their own right.
+
+Sign of the loop (M2)
+---------------------
+
+open_loop writes the loop gain of each common-mode point, and a post step
+(kerbuf/loop_gain.py) reads it against its phase at 1 Hz. It prints phase_1hz_deg, the
+largest distance of that phase from 0 deg (0 for a loop of the right sign, about 180 for
+an inverted one). Past 45 deg it gives no gain, UGF or phase margin and fails. Otherwise
+the phase is unwrapped from its 1 Hz value, PM = 180 + phase at the UGF, and the UGF is
+interpolated between points as ngspice's meas does, so the figures of a normal loop are
+those of the old deck. Row loop_phase_1hz holds the figure to 45 deg at every corner.
+
+At fast_cold the loop at mid-supply is inverted at both codes (``signoff sim open_loop
+--corner fast_cold``, extracted bias generator), and the row fails:
+
+====  ===============  =======================  =========  =========  ========
+code  common mode (V)  1 Hz phase from 0 (deg)  gain (dB)  UGF (MHz)  PM (deg)
+====  ===============  =======================  =========  =========  ========
+3     0.300            0.39                     97.74      12.27      86.2
+3     1.379            0.82                     104.70     12.32      72.7
+3     1.470            1.22                     108.70     12.81      65.3
+3     1.800            176.56                   none       none       none
+3     1.559            2.31                     112.86     10.87      68.3
+3     3.300            0.48                     99.07      12.00      84.0
+8     0.300            0.42                     99.43      14.28      86.9
+8     1.396            1.35                     110.11     14.30      72.6
+8     1.491            2.67                     116.52     14.92      65.4
+8     1.800            177.82                   none       none       none
+8     1.583            29.31                    135.54     12.53      69.0
+8     3.300            0.48                     99.90      13.57      83.7
+====  ===============  =======================  =========  =========  ========
+
+The points are 0.3 V, the switch's 10% edge, its centre, mid-supply, its 90% edge and
+vdd - 0.3 V, in the bench's order. Note the 135.5 dB and 29.3 deg at the upper switch
+edge at code 8, next to the inverted point: the inner loop's gain is close to one there
+too. A loop of the right sign with a UGF near 10 MHz and more than about 140 dB at 1 Hz (a dominant pole
+below 1 Hz) would also read more than 45 deg.
+
 Open findings
 -------------
 
@@ -584,7 +677,9 @@ Output stage: inverted open-loop gain at low frequency at fast_cold
     the output stage alone, so an inner loop there has a gain just above one at that
     corner. The unity-gain loop is stable, and a scratch step run that drives the input
     to both rails for 5 us recovers within 1 us at fast_cold. The loop was not traced
-    (case D3 of the design review).
+    (case D3 of the design review). Since the open_loop bench reads the sign of the loop,
+    row loop_phase_1hz fails there and open_loop gives no gain, UGF or phase margin at
+    fast_cold (see Sign of the loop).
 
 Not yet done
 ------------

@@ -303,3 +303,45 @@ before (``make compare``).
      - The symbol test reads the netlist itself, as the Makefile's netlist rule already
        does.
      - tests/test_symbol.py
+
+Stage layout plan
+-----------------
+
+The plan to repair the output stage's inner loop, draw both stages and assemble the macro
+was read against the built netlists, the benches and a recorded CI run. The rows below are
+the findings built so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - noise and open_loop placed their common-mode points from the switch current by its
+       schematic name, and the noise groups and the model bench matched device names.
+       Magic renumbers every device and extracts one per finger, so those rows would fail
+       or the groups would read 0 once a stage is extracted, and the flat macro has no
+       xinput level at all.
+     - serious
+     - Each device is found by its model, channel nets, gate, bulk and length, and its
+       fingers' widths are summed and checked against the schematic (kerbuf/stages.py),
+       in the stage's own subcircuit or under the flat macro's names. The coded bench
+       writes the switch current, summed over the fingers found, into the decks.
+     - tests/test_stages.py (renumbered fingers, flat names, a missing device, a stray
+       device); noise, open_loop and model on renumbered and per-finger stage netlists
+       (design notes)
+   * - M2
+     - open_loop wrapped the 1 Hz phase and took PM = 180 + phase at the UGF, so the
+       inverted loop at fast_cold printed 97 dB and 65.3 deg and passed, and a plainly
+       inverted loop would print a PM near 245 deg.
+     - serious
+     - A post step (kerbuf/loop_gain.py) reads each point's loop gain, prints how far the
+       1 Hz phase lies from 0 deg and, past 45 deg, gives no gain, UGF or PM and fails.
+       Otherwise PM is read from the phase unwrapped from its 1 Hz value. Row
+       loop_phase_1hz holds the figure to 45 deg at every corner.
+     - tests/test_loop_gain.py (one and two poles, an inverted pole, worst in both
+       orders, missing and garbled files); loop_phase_1hz at every corner

@@ -145,14 +145,15 @@ noise by device group and the failures met while building. The review table is i
   generator's own); `benches/blocks/`: each block's own bench, from when the block was
   designed.
 - `kerbuf/`: the trim procedure (`trim.py`), the trim bench, the coded bench (code 8 and
-  the trimmed code), the measures of start-up time, settling time and noise by group,
-  the model of noise, offset and trim error (`model.py`) with its bench
-  (`model_bench.py`), the schematic comparison, the datasheet curves and the crossings
-  runner.
+  the trimmed code), the look-up of stage devices by their connections (`stages.py`),
+  the measures of start-up time, settling time, loop gain and noise by group, the model
+  of noise, offset and trim error (`model.py`) with its bench (`model_bench.py`), the
+  schematic comparison, the datasheet curves and the crossings runner.
 - `layout/`: the layout script of the bias generator, the EXTBlock step, the picture
   script and the rule measurement.
 - `signoff/`: the two configurations (kerbuf.toml for the amplifier, kerbuf_bias.toml for
   the drawn bias generator), the project's copies of the locked limits, and the pending
   list. `crossings/`: the configuration of the crossing corners, run by `make crossings`.
 - `tests/`: pytest tests; `tests/cases/`: their inputs (hand-written, or written by
-  `tests/cases/make_cases.py` where the file says so); `tests/faults/`: the planted faults.
+  `tests/cases/make_cases.py` or `tests/cases/make_stage_cases.py` where the file says
+  so); `tests/faults/`: the planted faults.
