@@ -280,7 +280,10 @@ def noise_labels(text, schematic=None, top=None):
     labels = {path: OTHER_GROUP[cell] for path, cell in cells.items()}
     for cell, groups in NAMED_GROUPS.items():
         for label, names in groups:
-            for found in views[cell].named(names).values():
+            # a group member that the schematic leaves out (a design without the summing
+            # mirror's source resistors) is not looked for; one that it holds must be found
+            present = [name for name in names if any(name in cls.names for cls in views[cell].classes)]
+            for found in views[cell].named(present).values():
                 for path in found.paths:
                     if cells.get(path) != cell:
                         raise NetlistError(f"{path} of {label} is not a device of {cell}")

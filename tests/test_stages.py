@@ -177,6 +177,18 @@ def test_noise_labels(text):
     assert labels[view(text).named(["xmsw"])["xmsw"].paths[0]] == "input_tails_switch_mirror"
 
 
+def test_group_member_left_out_of_the_schematic_is_not_looked_for():
+    lines = [line for line in SCHEMATIC.splitlines() if line.split()[:1] not in (["XRTL"], ["XRTR"])]
+    text = "\n".join(lines).replace("top_degen_left vdd sg13_hv_pmos", "vdd vdd sg13_hv_pmos")
+    text = text.replace("top_degen_right vdd sg13_hv_pmos", "vdd vdd sg13_hv_pmos") + "\n"
+    schematics = {cell: text for cell in SCHEMATICS}
+    counts = Counter(stages.noise_labels(text, schematics, TOP).values())
+    assert counts["summing_sources"] == 6
+    # against the full schematic the same netlist still fails
+    with pytest.raises(netlist.NetlistError, match="no device with the connections of xmpl"):
+        stages.noise_labels(text, SCHEMATICS, TOP)
+
+
 def test_flat_bias_generator_devices_on_top_level_nets_are_placed_by_their_connections():
     labels = stages.noise_labels(FLAT, SCHEMATICS, TOP)
     _, body = netlist.subckt_body(FLAT, "kerbuf")
