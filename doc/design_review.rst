@@ -308,8 +308,8 @@ Stage layout plan
 -----------------
 
 The plan to repair the output stage's inner loop, draw both stages and assemble the macro
-was read against the built netlists, the benches and a recorded CI run. The rows below are
-the findings built so far.
+was read against the built netlists, the benches and a recorded CI run. Rows M1 to M5 are
+its findings; rows E1 and E2 are failing cases met while building.
 
 .. list-table::
    :header-rows: 1
@@ -345,3 +345,55 @@ the findings built so far.
        loop_phase_1hz holds the figure to 45 deg at every corner.
      - tests/test_loop_gain.py (one and two poles, an inverted pole, worst in both
        orders, missing and garbled files); loop_phase_1hz at every corner
+   * - M2, trace
+     - The plan's first lead, the floating pair, cannot turn the sign on its own. The
+       trace (design notes, "Inner loop of the output stage") found the negative
+       conductance at gate_n: MABN's substrate current, from 2.2 V across it at 3.6 V,
+       falls as gate_n rises, -90.8 nS at fast_cold against the cascode's +46.6 nS.
+     - serious
+     - MABD, a diode-connected PMOS in MABN's drain in MABP's well, takes about 0.7 V off
+       MABN's drain-source voltage. The 1 Hz phase is within 1 deg of 0 at every corner
+       and point, and the open-loop gain spans 92 to 106 dB instead of 93 to 136 dB.
+     - inner_loop_conductance (both gate nodes' net conductance above 0) and
+       loop_phase_1hz at every corner and both codes; ``make crossings``
+   * - M3
+     - The macro's LVS netlist would carry the top level's 22 ideal wire capacitors.
+     - serious
+     - Not built yet: the macro is assembled in the next work, with a flat LVS netlist
+       that make builds without the wire loads.
+     - listed in signoff/pending (macro_unity_gain_frequency, macro_phase_margin)
+   * - M4
+     - The schematic listed out first on both cap_cmim, whose first pin is the top plate,
+       while the drawing puts the bottom plate on out.
+     - serious
+     - The schematic lists miller_p and miller_n first. A line diff of the netlists
+       against the repaired circuit (commit e686958) shows only those two lines and the
+       removed wire loads; netgen with the kit's setup takes the two plates as
+       interchangeable, so ``make compare`` shows only the wire loads.
+     - lvs of signoff/kerbuf_output.toml (33 devices and 13 ports match)
+   * - M5
+     - Per-finger extraction triples the devices of the amplifier benches: step and
+       startup_fast at slow_cold took 2 min 46 s and 2 min 55 s with only the bias
+       generator and the input stage drawn.
+     - serious
+     - ``make merged`` merges the parallel fingers of each drawn block's extraction
+       (kerbuf/merge_fingers.py), and signoff/kerbuf.toml simulates those netlists
+       (``extracted``), which signoff holds to the schematic and to Magic's capacitance.
+       Step at slow_cold then takes 34 s with the same figure.
+     - tests/test_merge_fingers.py; the CI time on a clean clone (README)
+   * - E1
+     - Once the noise groups were found by their connections, the planted fault that
+       leaves RTL and RTR out of the schematic stopped the noise bench ("the schematic
+       of output_stage has no xrtl"), and a crash is no catch.
+     - serious
+     - A group member that the schematic leaves out is not looked for; one that the
+       schematic holds must still be found whole.
+     - tests/test_stages.py; the faults check of signoff/kerbuf.toml (input_noise
+       19.46 nV/rtHz at slow_hot)
+   * - E2
+     - The placement procedure halved an odd whole width in integer arithmetic, which
+       placed MCP and D1P 0.5 um off their rows.
+     - minor
+     - The procedure takes the width as a real number. An XOR of all three drawings
+       before and after differs on no layer.
+     - DRC of the three drawn blocks
