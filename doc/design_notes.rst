@@ -623,23 +623,30 @@ and 65.3 deg at code 3.
 Crossings
 ---------
 
-``make crossings`` ran each block bench and the amplifier's open_loop, supply_sweep and
-startup_fast once at six crossing corners, one bench at one corner a run, with no
-mismatch samples (``make crossings JOBS=4`` on commit ae0f80a, 2026-12-25; its table is build/crossings/results.md).
-The block benches ran on the schematic; the amplifier benches on the extracted bias
-generator with the stages as schematics. Every run gave its figures, and no row is missed.
+``make crossings`` ran each block bench and the amplifier's open_loop, gate_conductance,
+supply_sweep, startup_fast and step once at six crossing corners, one bench at one corner
+a run, with no mismatch samples (``make crossings JOBS=4`` on commit d86d0a1, 3 min 23 s;
+its table is build/crossings/results.md). The block benches ran on the schematics; the
+amplifier benches on the three drawn blocks, extracted with their fingers merged. Every
+run gave its figures, and no row is missed. The worse of code 8 and the trimmed code:
 
-==================  =====================  ========  =========  ========  ========  ========
-crossing            process, passives,     gain      UGF        PM        Iref      t99,
-                    supply, temperature    dB        MHz        deg       change    1 us ramp
-==================  =====================  ========  =========  ========  ========  ========
-slow_cold_typical   ss, typical, 3.0, -40  99.0      9.97       76.1      0.032%    3.61 us
-fast_hot_3v0        ff, typical, 3.0, 105  93.2      9.18       77.6      0.117%    3.19 us
-slow_bcs_cold       ss, bcs, 3.0, -40      97.4      10.64      70.2      0.028%    3.59 us
-slow_bcs_hot        ss, bcs, 3.0, 105      92.8      9.75       69.5      0.049%    3.41 us
-fast_wcs_cold       ff, wcs, 3.6, -40      99.9      7.96       79.5      0.072%    3.59 us
-fast_wcs_hot        ff, wcs, 3.6, 105      91.2      7.79       80.8      0.138%    3.46 us
-==================  =====================  ========  =========  ========  ========  ========
+==================  =====================  ======  =====  =====  =====  ======  ======  ======  ======
+crossing            process, passives,     gain    UGF    PM     phase  gate    Iref    t99,    step
+                    supply, temperature    dB      MHz    deg    1 Hz   nS      change  1 us    us
+                                                                 deg                    us
+==================  =====================  ======  =====  =====  =====  ======  ======  ======  ======
+slow_cold_typical   ss, typical, 3.0, -40  98.8    10.00  73.2   1.14   47.6    0.032%  3.61    0.42
+fast_hot_3v0        ff, typical, 3.0, 105  93.1    9.27   74.7   0.44   92.8    0.117%  3.19    0.32
+slow_bcs_cold       ss, bcs, 3.0, -40      97.1    10.68  67.0   0.83   55.0    0.028%  3.59    0.38
+slow_bcs_hot        ss, bcs, 3.0, 105      92.6    10.01  69.4   0.59   50.7    0.049%  3.41    0.28
+fast_wcs_cold       ff, wcs, 3.6, -40      99.6    8.03   78.1   1.57   44.5    0.072%  3.59    0.64
+fast_wcs_hot        ff, wcs, 3.6, 105      93.2    7.87   79.5   0.58   71.3    0.137%  3.46    0.42
+==================  =====================  ======  =====  =====  =====  ======  ======  ======  ======
+
+The phase at 1 Hz is the worst over the six common-mode points of open_loop, and "gate"
+is the smaller net conductance of the two gate nodes (row inner_loop_conductance). The
+earlier run on commit ae0f80a, with the stages as schematics and before the inner loop
+was repaired, gave gains of 91.2 to 99.9 dB with its phase wrapped and no phase figure.
 
 The trim picks code 4 with ss and bcs passives and code 11 with ff and wcs passives.
 Two aims of the architecture, which are not rows of the specification, are just passed at

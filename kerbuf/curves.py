@@ -3,7 +3,7 @@
     python3 -m kerbuf.curves [--plots-only]
 
 The runs go to build/curves/ and the plots to doc/. Every amplifier run simulates the
-extracted bias generator with the stages as schematics, as the sign-off runs do.
+three drawn blocks extracted, their fingers merged, as the sign-off runs do.
 """
 
 import argparse
