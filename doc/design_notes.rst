@@ -148,16 +148,16 @@ two holding sources in two 1 Hz ac runs). Before and after, at code 8 (scratch r
 the bench deck on the output stage of commit 20d6c4e and of e686958, stages as
 schematics, extracted bias generator):
 
-==========  =====================  =====================
-corner      before: gate_p, gate_n  after: gate_p, gate_n
-            (nS)                    (nS)
-==========  =====================  =====================
-tt          40.0, 51.7             49.1, 54.9
-slow_cold   54.3, 42.2             67.0, 42.0
-slow_hot    35.1, 51.3             39.0, 50.0
-fast_cold   -16.9, -17.5           67.6, 59.0
-fast_hot    35.8, 62.1             99.4, 154.9
-==========  =====================  =====================
+==========  =======================  =======================
+corner      before: gate_p, gate_n   after: gate_p, gate_n
+            (nS)                     (nS)
+==========  =======================  =======================
+tt          40.0, 51.7               49.1, 54.9
+slow_cold   54.3, 42.2               67.0, 42.0
+slow_hot    35.1, 51.3               39.0, 50.0
+fast_cold   -16.9, -17.5             67.6, 59.0
+fast_hot    35.8, 62.1               99.4, 154.9
+==========  =======================  =======================
 
 The open-loop gain now comes from the cascodes. Over the six common-mode points at code
 8 (scratch copies of the open_loop deck, same netlists), the gain spanned 93.3 to
