@@ -266,8 +266,7 @@ track vdd 84.5 67.0 $right
 draw_columns
 
 # PORTS
-set index 0
-foreach {net layer x1 y1 x2 y2} [list \
+ports [list \
         vdd metal3 [expr {$right - 1}] 84.31 $right 84.69 \
         vss metal3 0.0 0.01 1.0 0.39 \
         trim3 metal3 0.0 67.31 1.0 67.69 \
@@ -284,17 +283,6 @@ foreach {net layer x1 y1 x2 y2} [list \
         isnk_casc metal3 [expr {$right - 1}] 42.11 $right 42.49 \
         isrc_casc metal3 [expr {$right - 1}] 61.51 $right 61.89 \
         isnk_ab metal3 [expr {$right - 1}] 42.91 $right 43.29 \
-        isrc_ab metal3 [expr {$right - 1}] 62.71 $right 63.09] {
-    incr index
-    box values $x1 $y1 $x2 $y2
-    label $net c $layer
-    port make $index
-}
+        isrc_ab metal3 [expr {$right - 1}] 62.71 $right 63.09]
 
-select top cell
-drc check
-drc catchup
-puts "magic drc count: [drc list count total]"
-file mkdir build/gds
-gds write build/gds/bias_generator.gds
-quit -noprompt
+finish bias_generator

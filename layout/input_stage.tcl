@@ -241,8 +241,7 @@ foreach x [list $x_inp $x_inn] {
 }
 
 # PORTS
-set index 0
-foreach {net layer x1 y1 x2 y2} [list \
+ports [list \
         vdd metal3 0.0 78.41 1.0 78.79 \
         vss metal3 0.0 0.41 1.0 0.79 \
         inp metal4 [expr {$x_inp - 0.15}] 0.0 [expr {$x_inp + 0.15}] 1.0 \
@@ -252,17 +251,6 @@ foreach {net layer x1 y1 x2 y2} [list \
         dn_p metal3 [expr {$right - 1}] 20.21 $right 20.59 \
         dn_n metal3 [expr {$right - 1}] 21.01 $right 21.39 \
         dp_p metal3 [expr {$right - 1}] 50.01 $right 50.39 \
-        dp_n metal3 [expr {$right - 1}] 50.81 $right 51.19] {
-    incr index
-    box values $x1 $y1 $x2 $y2
-    label $net c $layer
-    port make $index
-}
+        dp_n metal3 [expr {$right - 1}] 50.81 $right 51.19]
 
-select top cell
-drc check
-drc catchup
-puts "magic drc count: [drc list count total]"
-file mkdir build/gds
-gds write build/gds/input_stage.gds
-quit -noprompt
+finish input_stage

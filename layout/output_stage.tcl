@@ -373,8 +373,7 @@ track gate_p 60.2 284.5 320.0
 draw_columns
 
 # PORTS
-set index 0
-foreach {net layer x1 y1 x2 y2} [list \
+ports [list \
         vdd metal3 300.0 67.0 304.0 $top \
         vss metal3 300.0 0.0 304.0 1.0 \
         dn_p metal3 0.0 56.81 1.0 57.19 \
@@ -387,17 +386,6 @@ foreach {net layer x1 y1 x2 y2} [list \
         isnk_casc metal3 0.0 44.21 1.0 44.59 \
         isrc_casc metal3 0.0 20.81 1.0 21.19 \
         isnk_ab metal3 0.0 49.21 1.0 49.59 \
-        isrc_ab metal3 0.0 31.61 1.0 31.99] {
-    incr index
-    box values $x1 $y1 $x2 $y2
-    label $net c $layer
-    port make $index
-}
+        isrc_ab metal3 0.0 31.61 1.0 31.99]
 
-select top cell
-drc check
-drc catchup
-puts "magic drc count: [drc list count total]"
-file mkdir build/gds
-gds write build/gds/output_stage.gds
-quit -noprompt
+finish output_stage

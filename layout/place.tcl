@@ -157,3 +157,25 @@ proc next {pitch} {
     set x [expr {$x + $pitch}]
     return $c
 }
+
+# PORTS AND OUTPUT
+# Each port labelled on its metal at the cell edge, numbered in the subcircuit's order
+proc ports {list} {
+    set index 0
+    foreach {net layer x1 y1 x2 y2} $list {
+        incr index
+        box values $x1 $y1 $x2 $y2
+        label $net c $layer
+        port make $index
+    }
+}
+
+proc finish {cell} {
+    select top cell
+    drc check
+    drc catchup
+    puts "magic drc count: [drc list count total]"
+    file mkdir build/gds
+    gds write build/gds/$cell.gds
+    quit -noprompt
+}
