@@ -79,7 +79,9 @@ def split(lines, net=lambda name: name, segments=None, joint=None, fingers=True)
     for line in lines:
         words = line.split()
         nodes = [word.lower() for word in words if "=" not in word]
-        params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        # m=1 is the kit's default, and an m= on an instance line is kept out of the cases
+        params = {key: value for key, value in (word.lower().split("=", 1) for word in words if "=" in word)
+                  if (key, value) != ("m", "1")}
         name, model = nodes[0], nodes[-1]
         if name.startswith("c"):
             found.append(("C", [net(node) for node in nodes[1:3]], words[3]))
@@ -147,7 +149,8 @@ def flat(texts, top, seed, segments):
 
 def schematic(cell):
     text = (ROOT / "build" / "netlist" / f"{cell}.spice").read_text()
-    return "".join(line + "\n" for line in text.splitlines() if not line.startswith("** sch_path"))
+    return "".join(re.sub(r" m=1(?=\s|$)", "", line) + "\n" for line in text.splitlines()
+                   if not line.startswith("** sch_path"))
 
 
 def replace_stages(text, seed, fingers=True):
