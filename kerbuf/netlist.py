@@ -64,17 +64,15 @@ def value(text):
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
-def devices(body, model):
-    """Every instance of the kit subcircuit model in the body lines."""
-    found = []
+def kit_instances(body, model, terminals):
+    """Nodes and parameters of every instance of the kit subcircuit model in the body lines."""
     for line in body:
-        line = re.sub(r"\s*=\s*", "=", line)
-        words = line.split()
+        words = re.sub(r"\s*=\s*", "=", line).split()
         nodes = [w for w in words if "=" not in w]
         if not nodes[0].startswith("x") or nodes[-1] != model:
             continue
-        if len(nodes) != 6:
-            raise NetlistError(f"{nodes[0]} has {len(nodes) - 2} nodes, a {model} has 4")
+        if len(nodes) != terminals + 2:
+            raise NetlistError(f"{nodes[0]} has {len(nodes) - 2} nodes, a {model} has {terminals}")
         params = dict(w.split("=", 1) for w in words if "=" in w)
         for key in ("w", "l"):
             if key not in params:
@@ -82,30 +80,20 @@ def devices(body, model):
 
         # the kit's w is the width of all fingers together, and ng only divides it
         if value(params.get("m", "1")) != 1:
-            raise NetlistError(f"{nodes[0]} has m={params['m']}; the reference is never made with m")
-        found.append(Device(nodes[0], *nodes[1:6], value(params["w"]), value(params["l"])))
-    return found
+            raise NetlistError(f"{nodes[0]} has m={params['m']}; a kit device here is never made with m")
+        yield nodes, params
+
+
+def devices(body, model):
+    """Every instance of the kit MOS subcircuit model in the body lines."""
+    return [Device(nodes[0], *nodes[1:6], value(params["w"]), value(params["l"]))
+            for nodes, params in kit_instances(body, model, 4)]
 
 
 def resistors(body, model="rppd"):
     """Every instance of the kit resistor model in the body lines, with its two ends and its bulk."""
-    found = []
-    for line in body:
-        line = re.sub(r"\s*=\s*", "=", line)
-        words = line.split()
-        nodes = [w for w in words if "=" not in w]
-        if not nodes[0].startswith("x") or nodes[-1] != model:
-            continue
-        if len(nodes) != 5:
-            raise NetlistError(f"{nodes[0]} has {len(nodes) - 2} nodes, a {model} has 3")
-        params = dict(w.split("=", 1) for w in words if "=" in w)
-        for key in ("w", "l"):
-            if key not in params:
-                raise NetlistError(f"{nodes[0]} has no {key}")
-        if value(params.get("m", "1")) != 1:
-            raise NetlistError(f"{nodes[0]} has m={params['m']}; a resistor is never made with m")
-        found.append(Resistor(nodes[0], (nodes[1], nodes[2]), nodes[3], model, value(params["w"]), value(params["l"])))
-    return found
+    return [Resistor(nodes[0], (nodes[1], nodes[2]), nodes[3], model, value(params["w"]), value(params["l"]))
+            for nodes, params in kit_instances(body, model, 3)]
 
 
 def find_reference(text, cell="bias_generator", diode_port="vbn", ground_port="vss", model="sg13_hv_nmos"):
