@@ -37,18 +37,27 @@ mos xda6 nmos 10 2 1 [next [span 1 2]] $ya vss vss vss tie
 # ROW B: NMOS PAIR
 # P is a finger of MNP, N one of MNN, - a dummy. The right half is the left half
 # mirrored with P and N exchanged, so both centroids fall on the centre dummy.
-set yb 21.395
-set x 4.0
-set index 0
-foreach finger [split "-PNNPPNNPPNNPPNNPPNN-PPNNPPNNPPNNPPNNPPN-" ""] {
-    incr index
-    set cx [next [span 1 3]]
-    switch $finger {
-        P {mos xmnp$index nmos 10 3 1 $cx $yb dn_p tail_n inp}
-        N {mos xmnn$index nmos 10 3 1 $cx $yb dn_n tail_n inn}
-        - {mos xdb$index nmos 10 3 1 $cx $yb vss vss vss tie}
+# One row of single fingers in the order of pattern, each letter naming its device as
+# {name drain source gate}; "-" is a dummy, {name net}
+proc finger_row {pattern type l y devices dummy} {
+    set index 0
+    foreach finger [split $pattern ""] {
+        incr index
+        set cx [next [span 1 $l]]
+        if {$finger eq "-"} {
+            lassign $dummy name net
+            mos $name$index $type 10 $l 1 $cx $y $net $net $net tie
+        } else {
+            lassign [dict get $devices $finger] name drain source gate
+            mos $name$index $type 10 $l 1 $cx $y $drain $source $gate
+        }
     }
 }
+
+set yb 21.395
+set x 4.0
+finger_row "-PNNPPNNPPNNPPNNPPNN-PPNNPPNNPPNNPPNNPPN-" nmos 3 $yb \
+    {P {xmnp dn_p tail_n inp} N {xmnn dn_n tail_n inn}} {xdb vss}
 set pair_n_right $x
 
 # ROW C: REFILL RESISTORS
@@ -96,16 +105,8 @@ mos xdd2 pmos 10 1 1 [next [span 1 1]] $yd tail_p tail_p tail_p tie
 # NMOS pair leaves the two centroids 2/25 of a pitch apart, so fingers 21 and 22 are
 # exchanged.
 set x 42.64
-set index 0
-foreach finger [split "-PNNPPNNPPNNPPNNPPNNPNPNPP-NNPPNNPPNNPPNNPPNNPPNNPPN-" ""] {
-    incr index
-    set cx [next [span 1 1]]
-    switch $finger {
-        P {mos xmpp$index pmos 10 1 1 $cx $yd dp_p tail_p inp}
-        N {mos xmpn$index pmos 10 1 1 $cx $yd dp_n tail_p inn}
-        - {mos xdp$index pmos 10 1 1 $cx $yd tail_p tail_p tail_p tie}
-    }
-}
+finger_row "-PNNPPNNPPNNPPNNPPNNPNPNPP-NNPPNNPPNNPPNNPPNNPPNNPPN-" pmos 1 $yd \
+    {P {xmpp dp_p tail_p inp} N {xmpn dp_n tail_p inn}} {xdp tail_p}
 set pair_p_right $x
 rect nwell 2.0 45.0 [expr {$pair_p_right + 1.0}] 61.3
 

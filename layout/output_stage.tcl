@@ -118,24 +118,26 @@ lead vss [strip_at $xrcn 7] [pad_y 30.25 52.5 bottom] 0.3
 lead vss $xrbs [pad_y 28.925 49.85 bottom] 0.3
 lead sum_diode_degen [strip_at $xrbs 3] [pad_y 28.925 49.85 bottom] 10.2
 
+# Fingers of two devices A and B as A B B A repeated, each {name drain source}; the right
+# half turns drain and source so that the row is its own mirror image
+proc abba_row {type l fingers x0 pitch y a b gate} {
+    for {set k 0} {$k < $fingers} {incr k} {
+        set cx [expr {$x0 + $k * $pitch}]
+        lassign [expr {$k % 4 == 0 || $k % 4 == 3 ? $a : $b}] name drain source
+        if {$k < $fingers / 2} {
+            mos $name$k $type 10 $l 1 $cx $y $drain $source $gate
+        } else {
+            mos $name$k $type 10 $l 1 $cx $y $source $drain $gate
+        }
+    }
+}
+
 # ROW N1: sum diode MBS, then MNL (A) and MNR (B) finger by finger as A B B A repeated
 # thirteen times between two dummies; the right half is mirrored
 set yn1 8.6
 mos xmbs nmos 10 2 4 60.41 $yn1 isrc_sum sum_diode_degen isrc_sum
 mos xdn1l nmos 10 2 1 67.66 $yn1 vss vss vss tie
-for {set k 0} {$k < 52} {incr k} {
-    set cx [expr {71.34 + $k * 3.68}]
-    if {$k % 4 == 0 || $k % 4 == 3} {
-        lassign {dp_n bottom_degen_left xmnl} drain source name
-    } else {
-        lassign {dp_p bottom_degen_right xmnr} drain source name
-    }
-    if {$k < 26} {
-        mos $name$k nmos 10 2 1 $cx $yn1 $drain $source isrc_sum
-    } else {
-        mos $name$k nmos 10 2 1 $cx $yn1 $source $drain isrc_sum
-    }
-}
+abba_row nmos 2 52 71.34 3.68 $yn1 {xmnl dp_n bottom_degen_left} {xmnr dp_p bottom_degen_right} isrc_sum
 mos xdn1r nmos 10 2 1 262.70 $yn1 vss vss vss tie
 
 # RBL and RBR side by side between two dummy strips
@@ -172,19 +174,7 @@ mos xd2p pmos 10 1 12 139.35 $yp2 isnk_ab ab_p_mid isnk_ab
 # dummies; the right half is mirrored
 set yp1 57.8
 mos xdp1l pmos 10 1 1 56.96 $yp1 vdd vdd vdd tie
-for {set k 0} {$k < 16} {incr k} {
-    set cx [expr {59.64 + $k * 2.68}]
-    if {$k % 4 == 0 || $k % 4 == 3} {
-        lassign {dn_n top_degen_left xmpl} drain source name
-    } else {
-        lassign {dn_p top_degen_right xmpr} drain source name
-    }
-    if {$k < 8} {
-        mos $name$k pmos 10 1 1 $cx $yp1 $drain $source mirror_gate
-    } else {
-        mos $name$k pmos 10 1 1 $cx $yp1 $source $drain mirror_gate
-    }
-}
+abba_row pmos 1 16 59.64 2.68 $yp1 {xmpl dn_n top_degen_left} {xmpr dn_p top_degen_right} mirror_gate
 mos xdp1r pmos 10 1 1 102.52 $yp1 vdd vdd vdd tie
 
 # RTL and RTR side by side between two dummy strips, outside the well
