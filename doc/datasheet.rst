@@ -56,12 +56,11 @@ Electrical characteristics
 Minimum and maximum are over the five corners (tt; ss with wcs passives at 3.0 V and
 -40 C or 105 C; ff with bcs passives at 3.6 V and -40 C or 105 C); typical is tt at 3.3 V
 and 27 C. Every figure comes from the ``signoff run`` inside .ci/run on a clean clone of
-commit 1c6da62 (11 min 19 s on 8 cores); a second run on commit 3615c21 gave the same
-figures. The last column names the bench and the source
-of the figure: E for the amplifier with the extracted bias generator and the two stages as
-schematics, L for the extracted bias generator alone, M for the model. The amplifier
-benches run at code 8 and at the code that the trim procedure picks, and the worse figure
-is given.
+commit abb387c (5 min 47 s on 8 cores). The last column names the bench and the source
+of the figure: E for the amplifier with its three drawn blocks extracted (the parallel
+fingers of each extraction merged), L for the extracted bias generator alone, S for the
+extracted stage alone, M for the model. The amplifier benches run at code 8 and at the
+code that the trim procedure picks, and the worse figure is given.
 
 .. list-table::
    :header-rows: 1
@@ -77,15 +76,15 @@ is given.
      - Source
    * - Input noise density at 100 kHz
      - worst of six common-mode points from 0.3 V to vdd - 0.3 V, codes 8 and trimmed, 1 kOhm source included
-     - 12.49
+     - 12.50
      - 13.75
-     - 16.61
+     - 16.62
      - nV/rtHz
      - at most 18
      - noise, E
    * - Input noise density at 100 kHz, mid-supply
      - code 8; transistors (.noise)
-     - 11.81
+     - 11.82
      - 13.68
      - 15.31
      - nV/rtHz
@@ -93,47 +92,71 @@ is given.
      - model, E
    * - Input noise density at 100 kHz, mid-supply, model
      - code 8; model fed by block runs
-     - 11.81
-     - 13.67
+     - 11.82
+     - 13.68
      - 15.31
      - nV/rtHz
      - 
      - model, M
    * - Model against transistors
      - noise at 100 kHz, mid-supply, magnitude of the ratio
-     - 0.0002
-     - 0.0015
-     - 0.0015
+     - 0.0001
+     - 0.0013
+     - 0.0013
      - dB
      - at most 1.5
      - model, M
+   * - Input noise density at 100 kHz, input stage alone
+     - worst of 41 common-mode points from 0.3 V to vdd - 0.3 V, code 8, outputs held at the folding-node voltages, 1 kOhm source included
+     - 8.46
+     - 10.07
+     - 11.94
+     - nV/rtHz
+     - at most 18
+     - input_stage_noise, S
    * - Open-loop gain
      - 1 Hz, worst of six common-mode points
-     - 90.2
-     - 97.6
-     - 99.2
+     - 91.8
+     - 97.4
+     - 99.0
      - dB
      - at least 72
      - open_loop, E
    * - Unity-gain frequency
      - open loop, worst common mode
-     - 7.84
-     - 9.56
-     - 9.80
+     - 7.93
+     - 9.63
+     - 9.90
      - MHz
      - at least 5
      - open_loop, E
    * - Phase margin
-     - open loop, worst common mode
-     - 65.3
-     - 73.7
+     - open loop, worst common mode, phase read from its value at 1 Hz
+     - 65.7
+     - 73.9
      - 80.3
      - deg
      - at least 55
      - open_loop, E
+   * - Open-loop phase at 1 Hz
+     - distance from 0 deg, worst of six common-mode points
+     - 0.38
+     - 0.84
+     - 1.51
+     - deg
+     - at most 45 (own row)
+     - open_loop, E
+   * - Net conductance at the output stage's gate nodes
+     - 1 Hz, mid-supply, the smaller of the two nodes
+     - 39.5
+     - 50.0
+     - 85.0
+     - nS
+     - at least 0 (own row)
+     - gate_conductance, E
    * - Settling to 1%
      - 1 V steps, 10 ns edges, worst step
-     - 0.32
+     - 0.33
      - 0.39
      - 0.52
      - us
@@ -150,7 +173,7 @@ is given.
    * - Input offset sigma before trim
      - 30 mismatch samples, tt
      - 
-     - 0.71
+     - 0.88
      - 
      - mV
      - at most 1.5 (stretch)
@@ -158,7 +181,7 @@ is given.
    * - Input offset sigma before trim, model
      - Pelgrom terms of the devices at the folding nodes
      - 0.53
-     - 0.62
+     - 0.63
      - 0.70
      - mV
      - 
@@ -167,7 +190,7 @@ is given.
      - rated load, slow_cold only
      - 
      - 
-     - 14.0
+     - 18.7
      - mV
      - at most 150 (stretch)
      - swing, E
@@ -182,16 +205,24 @@ is given.
    * - Power
      - input at mid-supply, rated load, tt only
      - 
-     - 2.46
+     - 2.41
      - 
      - mW
      - at most 5
      - power, E
+   * - Power, output stage alone
+     - output at mid-supply, rated load, tt only
+     - 
+     - 1.80
+     - 
+     - mW
+     - at most 5
+     - output_stage_power, S
    * - Reference current change
      - supply from 3.0 to 3.6 V, whole amplifier
      - 0.032
      - 0.051
-     - 0.128
+     - 0.127
      - %
      - at most 1
      - supply_sweep, E
@@ -212,10 +243,10 @@ is given.
      - at most 3
      - trim, L
    * - Reference gm error after trim, mismatch
-     - 10 mismatch samples at tt; sample sigma 0.36%
-     - 0.10
-     - 0.66 (mean)
-     - 1.24
+     - 10 mismatch samples at tt; sample sigma of the ten magnitudes 0.37%
+     - 0.20
+     - 0.58 (mean)
+     - 1.46
      - %
      - at most 3
      - trim, L
@@ -266,14 +297,13 @@ Typical curves
 --------------
 
 The curves are drawn by kerbuf/curves.py (``make curves``) from ``signoff sim`` runs of
-the project's benches on commit e3ec776, with the extracted bias generator and the two
-stages as schematics. They are simulations, not measurements.
+the project's benches on commit 9760353, with the three drawn blocks extracted and their
+fingers merged. They are simulations, not measurements.
 
 .. image:: curve_open_loop.png
 
 Open-loop gain and phase at mid-supply input, at the code that the trim procedure picks at
-each corner. At fast_cold the phase starts at -180 deg: the open-loop gain is inverted
-below about 30 Hz (see the design notes). The loop is stable in unity gain at every corner.
+each corner. The phase starts within 2 deg of 0 at every corner.
 
 .. image:: curve_input_noise.png
 
@@ -298,9 +328,12 @@ the gm monitor with its gate and drain held at vbn, where it copies M1.
 Layout
 ------
 
-The bias generator with its trim array is drawn (layout/bias_generator.tcl, 392 um by
-98.5 um) and passes the kit's DRC deck and LVS. The input and output stages are not drawn
-yet, so their figures above come from schematics with estimated wire loads.
+The three blocks are drawn in Magic and pass the kit's DRC deck and LVS: the bias
+generator with its trim array (layout/bias_generator.tcl, 392 um by 98.5 um), the input
+stage (layout/input_stage.tcl, 210 um by 79.6 um) and the output stage
+(layout/output_stage.tcl, 325.5 um by 68 um). The figures above simulate their extracted
+netlists. The top level, with the wires between the blocks as estimated loads, is not yet
+drawn as one macro cell, so the macro has no pins, LEF abstract or outline yet.
 
 Not characterised
 -----------------

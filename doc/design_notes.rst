@@ -1,13 +1,13 @@
 Design notes
 ============
 
-Every figure below names the run that made it and says whether the bias generator in it
-was the schematic or the extracted layout; the input and output stages are always
-schematics. "Block bench" is the plain deck of that block in benches/blocks, run with
-ngspice from that folder with the kit's .spiceinit copied there; "signoff sim" is
-``signoff sim signoff/kerbuf.toml BENCH --corner C`` on the whole amplifier. Since the
-layout landed, signoff sim simulates the extracted bias generator unless ``--schematic``
-is given.
+Every figure below names the run that made it and says which blocks in it were
+schematics and which were extracted layouts. "Block bench" is the plain deck of that
+block in benches/blocks, run with ngspice from that folder with the kit's .spiceinit
+copied there; "signoff sim" is ``signoff sim signoff/kerbuf.toml BENCH --corner C`` on the
+whole amplifier. Since the bias generator's layout landed, signoff sim simulates the
+extracted bias generator unless ``--schematic`` is given, and since the two stages were
+drawn it simulates all three blocks extracted, with their fingers merged.
 
 Bias generator
 --------------
@@ -79,8 +79,11 @@ Noise by device group (R4)
 
 Input-referred noise at 100 kHz, unity gain, code 8, at the worst common-mode point of
 each corner (3.0 V at tt, 2.7 V at slow_hot), from the contributions of the noise bench:
-figures noise_*_nv of the ``signoff run`` in .ci/run on a clean clone of commit c01e192,
-with the extracted bias generator and the stages as schematics.
+figures noise_*_nv of the ``signoff run`` in .ci/run on a clean clone of commit abb387c,
+with the three blocks extracted and their fingers merged. The groups are found by their
+devices' connections (section "Stage devices found by their connections"). The clean
+clone of commit c01e192, with the stages as schematics, gave the same figures within
+0.01 nV/rtHz.
 
 =================================  ==========  ==========
 group                              tt          slow_hot
@@ -89,15 +92,18 @@ input pairs                        8.70        10.49
 summing current sources            9.50        11.64
 1 kOhm source resistor             4.07        4.57
 input refill mirror                2.55        3.11
-bias generator                     0.18        0.24
+bias generator                     0.17        0.23
 cascodes, class-AB, output pair    0.13        0.17
-input tails, switch, mirror        0.01        0.01
+input tails, switch, mirror        0.01        0.02
 load                               0.00        0.00
-total                              13.75       16.61
+total                              13.75       16.62
 =================================  ==========  ==========
 
 The summing sources give more than the architecture's budget (6.4 and 8.2 nV/rtHz). The
-input_noise row is still met: 16.61 nV/rtHz at slow_hot, the worst corner, against 18.
+input_noise row is still met: 16.62 nV/rtHz at slow_hot, the worst corner, against 18.
+The input stage alone (row input_stage_noise of signoff/kerbuf_input.toml, outputs held at
+the output stage's folding-node voltages, worst of 41 common-mode points) gives
+10.07 nV/rtHz at tt and 11.94 at slow_hot in the same CI run, extracted.
 
 Inner loop of the output stage
 ------------------------------
@@ -338,7 +344,7 @@ Model figures at each corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 From the model bench in the ``signoff run`` inside .ci/run on a clean clone of commit
-1c6da62, with the extracted bias generator and the stages as schematics. The noise
+abb387c, with the three blocks extracted and their fingers merged. The noise
 figures are at mid-supply and code 8, the transistor column from the whole amplifier's
 .noise in the same bench. The trim columns are at 27 C and 3.3 V with the corner's
 process, so the two slow corners and the two fast corners share them.
@@ -348,11 +354,11 @@ corner     G_m    noise,     noise,       error   offset      monitor    trim  t
            (uS)   model      transistors  (dB)    sigma,      to M1      step  yield
                   (nV/rtHz)  (nV/rtHz)            model (mV)  sigma (%)  (%)   (%)
 =========  =====  =========  ===========  ======  ==========  =========  ====  =====
-tt         408.0  13.67      13.68        0.0015  0.62        0.33       2.30  100
-slow_cold  384.7  11.86      11.86        0.0009  0.57        0.34       2.52  100
-slow_hot   407.1  14.63      14.63        0.0002  0.53        0.34       2.52  100
-fast_cold  441.9  11.81      11.81        0.0004  0.65        0.32       2.16  100
-fast_hot   430.6  15.31      15.31        0.0003  0.70        0.32       2.16  100
+tt         408.0  13.68      13.68        0.0013  0.63        0.33       2.30  100
+slow_cold  384.7  11.86      11.86        0.0008  0.57        0.34       2.52  100
+slow_hot   407.1  14.63      14.63        0.0003  0.53        0.34       2.52  100
+fast_cold  441.9  11.82      11.82        0.0006  0.65        0.32       2.16  100
+fast_hot   430.6  15.31      15.31        0.0001  0.70        0.32       2.16  100
 =========  =====  =========  ===========  ======  ==========  =========  ====  =====
 
 - The worst of the 20,000 trimmed samples is 2.37% from the target (ss process), so
