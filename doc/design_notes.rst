@@ -246,6 +246,25 @@ and startup_fast at slow_cold took 1 min 46 s and 1 min 28 s, and gave 0.5289 us
 draws one mismatch sample for its whole area instead of one for each finger, which has
 the same spread.
 
+Once both stages were drawn we ran noise, open_loop and model at tt on the per-finger
+extractions of ``signoff extract`` as well (a scratch copy of kerbuf.toml whose stages
+point at build/extracted, the bias generator merged). Each bench found its stage devices
+by their connections and gave its figures: input noise 13.67 nV/rtHz against 13.75 on the
+merged netlists and the input pairs' group 8.61 against 8.70 (noise); 97.41 dB, 9.64 MHz,
+73.8 deg and 0.84 deg at 1 Hz against 97.41 dB, 9.63 MHz, 73.9 deg and 0.84 deg
+(open_loop); 13.59 against 13.60 nV/rtHz between model and transistors, 0.0014 dB
+(model). The small differences come from
+the kit's finger-count terms (gate resistance and fringe capacitance follow each
+instance's ng).
+
+The offset bench (30 mismatch samples at tt, seeds as in CI) gave 0.88 mV on the merged
+extractions in the CI run on abb387c, 0.71 mV on the per-finger extractions and 0.59 mV
+with the stages as schematics (two signoff sim runs on commit 533ab92, the circuits
+unchanged since abb387c). The circuit is the same in all three; each sample's draws go
+to the devices in netlist order, so each netlist gives another set of 30 parts. For 30
+samples the estimate of a sigma lies within -26% and +26% of the true value with 95%
+confidence, which covers all three around 0.72 mV; the model gives 0.63 mV.
+
 Schematics
 ----------
 
@@ -363,8 +382,9 @@ fast_hot   430.6  15.31      15.31        0.0001  0.70        0.32       2.16  1
 
 - The worst of the 20,000 trimmed samples is 2.37% from the target (ss process), so
   every sample is within 3% and within 8% over supply and temperature.
-- The model's offset sigma at tt (0.62 mV) is below the offset bench's 0.71 mV over 30
-  mismatch samples of the whole amplifier. The model leaves out the rppd mismatch of the
+- The model's offset sigma at tt (0.63 mV) is below the offset bench's 0.88 mV over 30
+  mismatch samples of the whole amplifier (see "Merged fingers in the amplifier
+  benches" for the spread of that estimate). The model leaves out the rppd mismatch of the
   source resistors, the cascodes and the class-AB control.
 
 Planted fault on the model
