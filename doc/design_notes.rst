@@ -579,6 +579,13 @@ netgen passed a changed finger count
     even when a width differs. Fix: ``make compare`` reads the whole report and also
     compares every device's size parameters (case D1).
 
+Output stage: inverted open-loop gain at low frequency at fast_cold
+    The open-loop phase at mid-supply started at -180 deg at fast_cold and reached -90 deg
+    near 300 Hz (datasheet curve, open_loop bench at both codes): a right-half-plane pole
+    near 30 Hz. Cause: the substrate current of MABN, whose drain-source voltage is
+    2.2 V at 3.6 V, acts as a negative conductance at gate_n that outweighs the cascode's
+    (section "Inner loop of the output stage"). Fix: the PMOS diode MABD in MABN's drain.
+
 Output and input stage repair (RV1, RV2)
 ----------------------------------------
 
@@ -749,8 +756,9 @@ the phase is unwrapped from its 1 Hz value, PM = 180 + phase at the UGF, and the
 interpolated between points as ngspice's meas does, so the figures of a normal loop are
 those of the old deck. Row loop_phase_1hz holds the figure to 45 deg at every corner.
 
-At fast_cold the loop at mid-supply is inverted at both codes (``signoff sim open_loop
---corner fast_cold``, extracted bias generator), and the row fails:
+Before the inner loop was repaired, the loop at mid-supply was inverted at fast_cold at
+both codes (``signoff sim open_loop --corner fast_cold``, extracted bias generator, stages
+as schematics), and the row failed:
 
 ====  ===============  =======================  =========  =========  ========
 code  common mode (V)  1 Hz phase from 0 (deg)  gain (dB)  UGF (MHz)  PM (deg)
@@ -771,9 +779,11 @@ code  common mode (V)  1 Hz phase from 0 (deg)  gain (dB)  UGF (MHz)  PM (deg)
 
 The points are 0.3 V, the switch's 10% edge, its centre, mid-supply, its 90% edge and
 vdd - 0.3 V, in the bench's order. Note the 135.5 dB and 29.3 deg at the upper switch
-edge at code 8, next to the inverted point: the inner loop's gain is close to one there
-too. A loop of the right sign with a UGF near 10 MHz and more than about 140 dB at 1 Hz (a dominant pole
-below 1 Hz) would also read more than 45 deg.
+edge at code 8, next to the inverted point: the inner loop's gain was close to one there
+too. A loop of the right sign with a UGF near 10 MHz and more than about 140 dB at 1 Hz (a
+dominant pole below 1 Hz) would also read more than 45 deg. After the repair the figure
+is at most 1.51 deg at every corner, at 0.90 deg at fast_cold, in the CI run on abb387c
+with the three blocks extracted.
 
 Open findings
 -------------
@@ -803,13 +813,6 @@ Input stage: total gm over the common mode
     and a shorter NMOS pair unbalances the ends. The aim is out of reach with a current
     switch as the gm control at this bias current; only another control (for example
     one that takes current away near the switch centre) would meet it.
-
-Output stage: inverted open-loop gain at low frequency at fast_cold
-    The open-loop phase at mid-supply started at -180 deg at fast_cold and reached -90 deg
-    near 300 Hz (datasheet curve, open_loop bench at both codes): a right-half-plane pole
-    near 30 Hz. Cause: the substrate current of MABN, whose drain-source voltage is
-    2.2 V at 3.6 V, acts as a negative conductance at gate_n that outweighs the cascode's
-    (section "Inner loop of the output stage"). Fix: the PMOS diode MABD in MABN's drain.
 
 Input stage layout
 ------------------
