@@ -757,30 +757,46 @@ interpolated between points as ngspice's meas does, so the figures of a normal l
 those of the old deck. Row loop_phase_1hz holds the figure to 45 deg at every corner.
 
 Before the inner loop was repaired, the loop at mid-supply was inverted at fast_cold at
-both codes (``signoff sim open_loop --corner fast_cold``, extracted bias generator, stages
-as schematics), and the row failed:
+both codes, and at fast_hot the loop at the switch centre was inverted at code 3, so the
+row failed at both corners. Figures of the ``signoff run`` of signoff/kerbuf.toml on
+commit b11c7c2 (extracted bias generator, stages as schematics, before the repair):
 
-====  ===============  =======================  =========  =========  ========
-code  common mode (V)  1 Hz phase from 0 (deg)  gain (dB)  UGF (MHz)  PM (deg)
-====  ===============  =======================  =========  =========  ========
-3     0.300            0.39                     97.74      12.27      86.2
-3     1.379            0.82                     104.70     12.32      72.7
-3     1.470            1.22                     108.70     12.81      65.3
-3     1.800            176.56                   none       none       none
-3     1.559            2.31                     112.86     10.87      68.3
-3     3.300            0.48                     99.07      12.00      84.0
-8     0.300            0.42                     99.43      14.28      86.9
-8     1.396            1.35                     110.11     14.30      72.6
-8     1.491            2.67                     116.52     14.92      65.4
-8     1.800            177.82                   none       none       none
-8     1.583            29.31                    135.54     12.53      69.0
-8     3.300            0.48                     99.90      13.57      83.7
-====  ===============  =======================  =========  =========  ========
+=========  ====  ===============  =======================  =========  =========  ========
+corner     code  common mode (V)  1 Hz phase from 0 (deg)  gain (dB)  UGF (MHz)  PM (deg)
+=========  ====  ===============  =======================  =========  =========  ========
+fast_cold  3     0.300            0.39                     97.74      12.27      86.2
+fast_cold  3     1.379            0.82                     104.70     12.32      72.7
+fast_cold  3     1.470            1.22                     108.70     12.81      65.3
+fast_cold  3     1.800            176.56                   none       none       none
+fast_cold  3     1.559            2.31                     112.86     10.87      68.3
+fast_cold  3     3.300            0.48                     99.07      12.00      84.0
+fast_cold  8     0.300            0.42                     99.43      14.28      86.9
+fast_cold  8     1.396            1.35                     110.11     14.30      72.6
+fast_cold  8     1.491            2.67                     116.52     14.92      65.4
+fast_cold  8     1.800            177.82                   none       none       none
+fast_cold  8     1.583            29.31                    135.54     12.53      69.0
+fast_cold  8     3.300            0.48                     99.90      13.57      83.7
+fast_hot   3     0.300            0.25                     92.67      10.22      83.3
+fast_hot   3     1.140            4.15                     117.66     10.75      74.1
+fast_hot   3     1.288            156.99                   none       none       none
+fast_hot   3     1.800            1.45                     107.91     9.61       75.2
+fast_hot   3     1.433            9.48                     124.56     10.14      70.5
+fast_hot   3     3.300            0.19                     90.15      10.42      83.4
+fast_hot   8     0.300            0.24                     93.28      11.66      83.7
+fast_hot   8     1.164            4.73                     119.84     12.35      74.2
+fast_hot   8     1.317            4.71                     120.59     13.27      68.1
+fast_hot   8     1.800            0.79                     103.62     10.95      76.0
+fast_hot   8     1.467            1.53                     109.87     11.68      71.4
+fast_hot   8     3.300            0.18                     90.52      11.64      83.4
+=========  ====  ===============  =======================  =========  =========  ========
+
+At fast_hot and code 3 the old measurement had printed 133.0 dB, 11.46 MHz and 67.7 deg at
+the switch centre and passed.
 
 The points are 0.3 V, the switch's 10% edge, its centre, mid-supply, its 90% edge and
 vdd - 0.3 V, in the bench's order. Note the 135.5 dB and 29.3 deg at the upper switch
-edge at code 8, next to the inverted point: the inner loop's gain was close to one there
-too. A loop of the right sign with a UGF near 10 MHz and more than about 140 dB at 1 Hz (a
+edge at fast_cold at code 8, next to the inverted point, and the 117.7 and 124.6 dB either
+side of the inverted point at fast_hot: the inner loop's gain was close to one there too. A loop of the right sign with a UGF near 10 MHz and more than about 140 dB at 1 Hz (a
 dominant pole below 1 Hz) would also read more than 45 deg. After the repair the figure
 is at most 1.51 deg at every corner, at 0.90 deg at fast_cold, in the CI run on abb387c
 with the three blocks extracted.
