@@ -170,7 +170,8 @@ The open-loop gain now comes from the cascodes. Over the six common-mode points 
 135.5 dB before the repair, the highest figures at fast_cold and fast_hot where the
 determinant was nearly cancelled, and spans 92.4 to 105.9 dB after it. The phase at 1 Hz
 is within 1 deg of 0 at every corner and point after the repair, against -178 deg at
-mid-supply and -29 deg at 1.58 V at fast_cold before it. UGF and phase margin moved by
+mid-supply and -29 deg at 1.58 V at fast_cold before it (and, at code 3, 157 deg from 0
+at the switch centre at fast_hot; section "Sign of the loop"). UGF and phase margin moved by
 at most 0.6 deg and 0.24 MHz. Other rows after the repair, from signoff sim on the
 schematic stages: input_noise 16.61 nV/rtHz at slow_hot, step_settling 0.52 us and
 swing_high 18.7 mV (was 14.0) at slow_cold, open_loop_gain 97.7 dB and phase_margin
