@@ -59,8 +59,10 @@ matching patterns are described in the design notes.
 ## Results
 
 These figures are from the `signoff run` inside `.ci/run` on a clean clone of commit
-abb387c (2026-12-25), with an empty HOME, which took 5 min 47 s on 8 cores. All four
-configurations ended SIGNOFF PASS: signoff/kerbuf.toml with all 16 spec items met (the
+abb387c (2026-12-25), with an empty HOME, which took 5 min 47 s on 8 cores. A second run
+on commit 98ea3d0, after the layout scripts had been tidied (the drawings the same on
+every layer) and the documents updated, gave the same value in every row of the four
+configurations in 6 min 4 s. In both, all four configurations ended SIGNOFF PASS: signoff/kerbuf.toml with all 16 spec items met (the
 locked rows, the project's own rows loop_phase_1hz and inner_loop_conductance, and the
 three stretch rows) and both of its planted faults caught, signoff/kerbuf_bias.toml,
 signoff/kerbuf_input.toml and signoff/kerbuf_output.toml each with lock, drc, lvs, pex and
