@@ -144,8 +144,9 @@ cancellation.
 The repair is MABD, a diode-connected PMOS (10u/1u) in MABN's drain, in MABP's n-well on
 gate_p. Its source-gate voltage of about 0.7 V comes off MABN's drain-source voltage (2.2
 to 1.4 V at fast_cold), and MABN's substrate current no longer shows at any corner. At
-slow_cold MABN keeps 0.47 V across it against a saturation voltage of about 0.1 V in weak
-inversion. A PMOS was chosen because holes ionise far less than electrons, and its bulk
+slow_cold MABN keeps 0.47 V across it against a saturation voltage (the model's vdss) of
+0.085 V, and at slow_hot 0.58 V against 0.14 V (operating points at code 8 and
+mid-supply, scratch runs on the schematic stages). A PMOS was chosen because holes ionise far less than electrons, and its bulk
 shares the well that MABP already has on gate_p.
 
 The gate_conductance bench gives the net conductance of each gate node with the other
