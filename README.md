@@ -66,7 +66,8 @@ configurations in 6 min 4 s. In both, all four configurations ended SIGNOFF PASS
 locked rows, the project's own rows loop_phase_1hz and inner_loop_conductance, and the
 three stretch rows) and both of its planted faults caught, signoff/kerbuf_bias.toml,
 signoff/kerbuf_input.toml and signoff/kerbuf_output.toml each with lock, drc, lvs, pex and
-spec, and kerbuf_bias.toml with its layout fault. Every amplifier figure simulates the
+spec, and kerbuf_bias.toml with its layout fault. `signoff run --release` on all four configurations in
+the clone of 98ea3d0 also ended SIGNOFF PASS. Every amplifier figure simulates the
 three drawn blocks, extracted, with the parallel fingers of each extraction merged; the
 trim rows and bias_reference_supply simulate the extracted bias generator alone, and the
 two stage rows their extracted stage alone. The amplifier benches run at code 8 and at
