@@ -73,8 +73,8 @@ extracted, with the parallel fingers of each extraction merged; the trim rows an
 bias_reference_supply simulate the extracted bias generator alone, and the two stage rows
 their extracted stage alone. The amplifier benches run at code 8 and at the code that the
 trim procedure picks for the corner's process and sample, and each figure is the worse of
-the two. Only model_noise compares a model figure (with the transistors' own, at mid-
-supply and code 8).
+the two. Only model_noise compares a model figure (with the transistors' own, at
+mid-supply and code 8).
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
