@@ -806,6 +806,13 @@ with the three blocks extracted.
 Open findings
 -------------
 
+Noise groups: plain resistors inside the cells are not counted
+    kerbuf/noise_groups.py takes an element's total from the names of kit MOS devices,
+    rppd resistors and the bench's own resistors, so a plain resistor inside a cell, such
+    as the 1e15 Ohm body ties (rfloat) that the extraction puts on each rppd body node, is
+    left out of every group. Each gives about 1e-17 V/rtHz at out, and the groups are held
+    to within 1% of ngspice's own total, which they meet. Not changed.
+
 Input stage: total gm over the common mode
     21.5% spread at tt against the architecture's aim of 10% (see above). Listed in
     signoff/pending (input_gm_flatness). The total gm is flat at both ends (405 to
