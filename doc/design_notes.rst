@@ -146,7 +146,10 @@ gate_p. Its source-gate voltage of about 0.7 V comes off MABN's drain-source vol
 to 1.4 V at fast_cold), and MABN's substrate current no longer shows at any corner. At
 slow_cold MABN keeps 0.47 V across it against a saturation voltage (the model's vdss) of
 0.085 V, and at slow_hot 0.58 V against 0.14 V (operating points at code 8 and
-mid-supply, scratch runs on the schematic stages). A PMOS was chosen because holes ionise far less than electrons, and its bulk
+mid-supply, scratch runs on the schematic stages). A listing of every MOS of both stages at
+the same points shows each above its vdss at both slow corners; the thinnest are MNL and
+MNR, by 60 mV at slow_cold and 82 mV at slow_hot, the same as on the output stage before
+the repair (scratch listing on both netlists). A PMOS was chosen because holes ionise far less than electrons, and its bulk
 shares the well that MABP already has on gate_p.
 
 The gate_conductance bench gives the net conductance of each gate node with the other
@@ -581,6 +584,21 @@ netgen passed a changed finger count
     even when a width differs. Fix: ``make compare`` reads the whole report and also
     compares every device's size parameters (case D1).
 
+Noise bench stopped under the summing-mirror fault
+    Once the noise groups were found by their connections, the planted fault that leaves
+    RTL and RTR out of the schematic made the noise bench stop ("the schematic of
+    output_stage has no xrtl"), and signoff counts a crash as no catch. Cause: every
+    member of a named group was looked for in the schematic. Fix: a member that the
+    schematic leaves out is not looked for, while one that it holds must still be found
+    whole (tests/test_stages.py); the fault is caught again (case E1 of the design review).
+
+Input stage noise deck read the wrong plot
+    The first cut of benches/input_stage_noise.sp gave no figure: after a one-point .noise
+    without a summary there is only the spectrum plot, and ``setplot previous`` moved away
+    from it. Fix: the vector is read from the current plot. Its figure at tt (10.07 nV/rtHz
+    at its worst common-mode point) is close to the root sum of squares of the model's
+    pairs, refill and source terms at mid-supply (8.64, 2.54 and 4.07, giving 9.88).
+
 Output stage: inverted open-loop gain at low frequency at fast_cold
     The open-loop phase at mid-supply started at -180 deg at fast_cold and reached -90 deg
     near 300 Hz (datasheet curve, open_loop bench at both codes): a right-half-plane pole
@@ -745,7 +763,8 @@ the input pairs are equal to five digits (6.6889, 3.9732 and 3.6766 nV/rtHz at o
 while the gate resistance noise falls from 1.08 to 0.27 nV/rtHz and the bulk and well
 noise from 0.49 to 0.11 nV/rtHz each. A plain deck with no look-up shows the same shift
 of the loop at mid-supply (9.5616 to 9.5326 MHz). A Magic extraction writes one-finger
-devices too, so the drawn stages will show these differences in their own right.
+devices too, so the drawn stages show these differences in their own right (section
+"Merged fingers in the amplifier benches" for the runs on the real extractions).
 
 Sign of the loop (M2)
 ---------------------
@@ -845,7 +864,7 @@ Input stage layout
 .. image:: input_stage_layout.png
 
 layout/input_stage.tcl draws the input stage in the way of the bias generator, with the
-same placement procedures (layout/place.tcl, unchanged). ``make layout`` writes
+same placement procedures (layout/place.tcl). ``make layout`` writes
 build/gds/input_stage.gds, and ``make doc/input_stage_layout.png`` draws the picture.
 Every device keeps the schematic's W and L in fingers of 10 um. The pairs and the PMOS of
 the refill mirror are drawn as single fingers so that they can be interleaved, and LVS
@@ -901,8 +920,8 @@ the kit's deck, an LVS match of 30 devices and 10 ports, and 1.53 pF of wiring
 capacitance, in about 11 s. ``signoff extract signoff/kerbuf_input.toml input_stage``
 gives 270 devices: 247 MOS fingers, 18 dummy MOS, the three refill resistors and two
 dummy strips. The first build already passed DRC and LVS, so no failure of either is
-recorded. The row input_stage_noise has not been run, because its deck
-(benches/input_stage_noise.sp) is not yet in the project.
+recorded. ``signoff run signoff/kerbuf_input.toml`` in the CI run on abb387c gives
+input_stage_noise 10.07 nV/rtHz at tt and 11.94 at slow_hot on this extraction.
 
 Output stage layout
 -------------------
