@@ -132,6 +132,20 @@ proc abba_row {type l fingers x0 pitch y a b gate} {
     }
 }
 
+# Two matched resistors as the middle strips of four, a dummy strip each side: their own
+# ends leave from the inner side's pads, both far ends go to one net; each lead is
+# {net track_y}
+proc resistor_pair {name l x y inner left right far} {
+    resistors $name $l 4 $x $y
+    dummy_strip $x $y $l left
+    dummy_strip [strip_at $x 3] $y $l right
+    set outer [expr {$inner eq "top" ? "bottom" : "top"}]
+    foreach k {1 2} own [list $left $right] {
+        lead [lindex $own 0] [strip_at $x $k] [pad_y $y $l $inner] [lindex $own 1]
+        lead [lindex $far 0] [strip_at $x $k] [pad_y $y $l $outer] [lindex $far 1]
+    }
+}
+
 # ROW N1: sum diode MBS, then MNL (A) and MNR (B) finger by finger as A B B A repeated
 # thirteen times between two dummies; the right half is mirrored
 set yn1 8.6
@@ -141,14 +155,7 @@ abba_row nmos 2 52 71.34 3.68 $yn1 {xmnl dp_n bottom_degen_left} {xmnr dp_p bott
 mos xdn1r nmos 10 2 1 262.70 $yn1 vss vss vss tie
 
 # RBL and RBR side by side between two dummy strips
-set xrb 267.56
-resistors xrb 30.2 4 $xrb 18.1
-dummy_strip $xrb 18.1 30.2 left
-dummy_strip [strip_at $xrb 3] 18.1 30.2 right
-lead bottom_degen_left [strip_at $xrb 1] [pad_y 18.1 30.2 top] 5.4
-lead bottom_degen_right [strip_at $xrb 2] [pad_y 18.1 30.2 top] 6.6
-lead vss [strip_at $xrb 1] [pad_y 18.1 30.2 bottom] 0.3
-lead vss [strip_at $xrb 2] [pad_y 18.1 30.2 bottom] 0.3
+resistor_pair xrb 30.2 267.56 18.1 top {bottom_degen_left 5.4} {bottom_degen_right 6.6} {vss 0.3}
 
 # ROW N2: cascode bias, cascodes, mirror-side floating source, class-AB NMOS and its diode
 set yn2 24.2
@@ -178,14 +185,7 @@ abba_row pmos 1 16 59.64 2.68 $yp1 {xmpl dn_n top_degen_left} {xmpr dn_p top_deg
 mos xdp1r pmos 10 1 1 102.52 $yp1 vdd vdd vdd tie
 
 # RTL and RTR side by side between two dummy strips, outside the well
-set xrt 107.56
-resistors xrt 17.0 4 $xrt 58.1
-dummy_strip $xrt 58.1 17.0 left
-dummy_strip [strip_at $xrt 3] 58.1 17.0 right
-lead top_degen_left [strip_at $xrt 1] [pad_y 58.1 17.0 bottom] 58.2
-lead top_degen_right [strip_at $xrt 2] [pad_y 58.1 17.0 bottom] 59.4
-lead vdd [strip_at $xrt 1] [pad_y 58.1 17.0 top] 67.6
-lead vdd [strip_at $xrt 2] [pad_y 58.1 17.0 top] 67.6
+resistor_pair xrt 17.0 107.56 58.1 bottom {top_degen_left 58.2} {top_degen_right 59.4} {vdd 67.6}
 
 # WELLS
 rect nwell 55.0 34.05 95.2 66.1
