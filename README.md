@@ -62,19 +62,20 @@ These figures are from the `signoff run` inside `.ci/run` on a clean clone of co
 abb387c (2026-12-25), with an empty HOME, which took 5 min 47 s on 8 cores. A second run
 on commit 98ea3d0, after the layout scripts had been tidied (the drawings the same on
 every layer) and the documents updated, gave the same value in every row of the four
-configurations in 6 min 4 s. In both, all four configurations ended SIGNOFF PASS:
-signoff/kerbuf.toml with all 16 spec items met (the locked rows, the project's own rows
-loop_phase_1hz and inner_loop_conductance, and the three stretch rows) and both of its
-planted faults caught, signoff/kerbuf_bias.toml, signoff/kerbuf_input.toml and
-signoff/kerbuf_output.toml each with lock, drc, lvs, pex and spec, and kerbuf_bias.toml
-with its layout fault. `signoff run --release` on all four configurations in the clone of
-98ea3d0 also ended SIGNOFF PASS. Every amplifier figure simulates the three drawn blocks,
-extracted, with the parallel fingers of each extraction merged; the trim rows and
-bias_reference_supply simulate the extracted bias generator alone, and the two stage rows
-their extracted stage alone. The amplifier benches run at code 8 and at the code that the
-trim procedure picks for the corner's process and sample, and each figure is the worse of
-the two. Only model_noise compares a model figure (with the transistors' own, at
-mid-supply and code 8).
+configurations in 6 min 4 s, and a third on commit 79f6941, after the last tidying of the
+output stage's script (its drawing again the same), did so in 6 min 20 s. In both, all
+four configurations ended SIGNOFF PASS: signoff/kerbuf.toml with all 16 spec items met
+(the locked rows, the project's own rows loop_phase_1hz and inner_loop_conductance, and
+the three stretch rows) and both of its planted faults caught, signoff/kerbuf_bias.toml,
+signoff/kerbuf_input.toml and signoff/kerbuf_output.toml each with lock, drc, lvs, pex and
+spec, and kerbuf_bias.toml with its layout fault. `signoff run --release` on all four
+configurations in the clone of 98ea3d0 also ended SIGNOFF PASS. Every amplifier figure
+simulates the three drawn blocks, extracted, with the parallel fingers of each extraction
+merged; the trim rows and bias_reference_supply simulate the extracted bias generator
+alone, and the two stage rows their extracted stage alone. The amplifier benches run at
+code 8 and at the code that the trim procedure picks for the corner's process and sample,
+and each figure is the worse of the two. Only model_noise compares a model figure (with
+the transistors' own, at mid-supply and code 8).
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
