@@ -9,18 +9,20 @@ XSCHEM := PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile $(KIT)
 DRAWN := bias_generator input_stage output_stage
 # the drawn stages' extractions with their parallel fingers merged, which the amplifier
 # benches simulate (kerbuf/merge_fingers.py)
-MERGED := bias_generator input_stage output_stage
+MERGED := bias_generator input_stage output_stage kerbuf
 CONFIG_bias_generator := signoff/kerbuf_bias.toml
 CONFIG_input_stage := signoff/kerbuf_input.toml
 CONFIG_output_stage := signoff/kerbuf_output.toml
+CONFIG_kerbuf := signoff/kerbuf_macro.toml
+EXTRACT_kerbuf := -D merged=
 
 .PHONY: all netlists layout merged rules check test signoff crossings compare curves clean
 
 all: netlists layout merged
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/kerbuf.spice
 
-layout: $(DRAWN:%=build/gds/%.gds)
+layout: $(DRAWN:%=build/gds/%.gds) build/gds/kerbuf.gds
 
 merged: $(MERGED:%=build/merged/%.spice)
 
@@ -32,23 +34,37 @@ build/gds/%.gds: layout/%.tcl layout/place.tcl layout/add_extblock.py
 	@test -f $@ || { echo "magic wrote no $@; see build/gds/$*.log"; tail -5 build/gds/$*.log; exit 1; }
 	$(PYTHON) layout/add_extblock.py $@
 
+# the macro reads the three blocks' GDS
+build/gds/kerbuf.gds: $(DRAWN:%=build/gds/%.gds)
+
 # signoff extract writes build/extracted/CELL.spice
 build/merged/%.spice: build/gds/%.gds build/netlist/%.spice kerbuf/merge_fingers.py
 	@mkdir -p build/merged
-	signoff extract $(CONFIG_$*) $*
+	signoff extract $(EXTRACT_$*) $(CONFIG_$*) $*
 	$(PYTHON) -m kerbuf.merge_fingers build/extracted/$*.spice $@
 
 rules: layout
-	@for cell in $(DRAWN); do echo "== $$cell"; $(PYTHON) layout/check_rules.py build/gds/$$cell.gds || exit 1; done
+	@for cell in $(DRAWN) kerbuf; do echo "== $$cell"; $(PYTHON) layout/check_rules.py build/gds/$$cell.gds || exit 1; done
 
 doc/%_layout.png: build/gds/%.gds layout/plot_layout.py
-	$(PYTHON) layout/plot_layout.py $< $@
+	$(PYTHON) layout/plot_layout.py $< $@ $(PICTURE_$*)
+
+# the macro is long and flat
+PICTURE_kerbuf := 1600 240
 
 # xschem can exit 0 without writing a netlist, so the result is checked
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p $(HOME)/.xschem build/netlist
 	$(XSCHEM) -o $(CURDIR)/build/netlist -N $*.spice $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# The macro's schematic for LVS: the leaf netlists and the top level without its estimated
+# wire loads, which are ideal capacitors (and their continuation lines)
+build/netlist/kerbuf.spice: $(NETLISTS) cells/kerbuf.spice
+	@mkdir -p build/netlist
+	{ echo "* kerbuf for LVS, written by make from the leaf netlists and cells/kerbuf.spice"; \
+	  cat $(NETLISTS); \
+	  awk '/^[cC]/ {skip = 1; next} /^\+/ && skip {next} {skip = 0; print}' cells/kerbuf.spice; } > $@
 
 # outside CI: each netlist against the one built from the schematics of COMPARE_BASE, the
 # last commit before the schematics were redrawn

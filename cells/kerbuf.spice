@@ -1,9 +1,11 @@
 * kerbuf top level
 
-* Wire loads are estimated from a floorplan with the bias generator on the left, the input
-* stage in the middle and the output stage with its two Miller capacitors on the right:
-* about 0.1 fF/um for a 0.5 um Metal2 or Metal3 line over substrate, fringe included, and
-* 0.2 fF/um for the 4 um wide out line. Lengths are given beside each load.
+* Wire loads stand for the macro's wiring between the blocks, which the block extractions
+* do not hold. They were first estimated at about 0.1 fF/um for a 0.5 um Metal3 line and
+* 0.2 fF/um for the out line, lengths beside each load. The six lines from the bias
+* generator to the output stage were then raised above the drawn macro's figure (30 to
+* 40 fF each along the channel over the input stage); kerbuf.wire_loads compares every
+* load with the extracted macro.
 
 .subckt kerbuf vdd vss inp inn out trim3 trim2 trim1 trim0 vbn gm_gate gm_drain
 
@@ -21,12 +23,12 @@ xoutput vdd vss dn_p dn_n dp_p dp_n out isnk_sum isrc_sum isnk_casc isrc_casc is
 * WIRE LOADS
 cw_isnk_in isnk_in vss 15f       $ 150 um, bias to input stage
 cw_isrc_in isrc_in vss 15f       $ 150 um
-cw_isnk_sum isnk_sum vss 30f     $ 300 um, bias to output stage
-cw_isrc_sum isrc_sum vss 30f     $ 300 um
-cw_isnk_casc isnk_casc vss 30f   $ 300 um
-cw_isrc_casc isrc_casc vss 30f   $ 300 um
-cw_isnk_ab isnk_ab vss 30f       $ 300 um
-cw_isrc_ab isrc_ab vss 30f       $ 300 um
+cw_isnk_sum isnk_sum vss 45f     $ 320 um, bias to output stage over the input stage
+cw_isrc_sum isrc_sum vss 45f     $ 320 um
+cw_isnk_casc isnk_casc vss 45f   $ 320 um
+cw_isrc_casc isrc_casc vss 45f   $ 320 um
+cw_isnk_ab isnk_ab vss 45f       $ 320 um
+cw_isrc_ab isrc_ab vss 45f       $ 320 um
 cw_dn_p dn_p vss 12f             $ 120 um, input pair drains to folding nodes
 cw_dn_n dn_n vss 12f             $ 120 um
 cw_dp_p dp_p vss 12f             $ 120 um

@@ -46,8 +46,12 @@ def probes(text, cells_text, schematic=None, top=None):
     return {"switch_vectors": vectors, "switch_current": current}
 
 
-def coded_deck(text, code, header, cells, filled=None):
-    """The deck at one trim code, with the corner's header and the cells in front, and its probes filled in."""
+def coded_deck(text, code, header, cells, filled=None, macro=False):
+    """The deck at one trim code, with the corner's header and the cells in front, and its probes filled in.
+
+    With macro the simulated netlist holds kerbuf itself (the drawn macro), so the
+    hand-written top level is not included.
+    """
     filled = filled or {}
     for token in sorted(set(PROBE_TOKEN.findall(text))):
         if token not in filled:
@@ -61,7 +65,7 @@ def coded_deck(text, code, header, cells, filled=None):
     title, _, body = text.partition("\n")
     body = CODE_LINE.sub(f".param code={code}", body)
     top = os.path.join(ROOT, "cells", "kerbuf.spice")
-    body = TOP_INCLUDE.sub(f".include {top}", body)
+    body = TOP_INCLUDE.sub("* kerbuf from the simulated netlist" if macro else f".include {top}", body)
     body = PROBE_TOKEN.sub(lambda match: filled[match.group(1)], body)
     return f"{title} (code {code})\n.include {header}\n.include {cells}\n{body}"
 
@@ -106,9 +110,9 @@ def parse_rules(items):
     return rules
 
 
-def run_code(folder, text, code, header, cells, post, filled):
+def run_code(folder, text, code, header, cells, post, filled, macro):
     clear_data(folder)
-    output = trim_bench.run_ngspice(folder, coded_deck(text, code, header, cells, filled), f"code{code}")
+    output = trim_bench.run_ngspice(folder, coded_deck(text, code, header, cells, filled, macro), f"code{code}")
     found = figures(output)
     if post:
         result = subprocess.run(shlex.split(post), cwd=ROOT, capture_output=True, text=True,
@@ -155,13 +159,15 @@ def main(argv=None):
         with open(os.path.join(ROOT, args.deck)) as handle:
             text = handle.read()
         with open(cells) as handle:
-            filled = probes(text, handle.read())
+            cells_text = handle.read()
+        filled = probes(text, cells_text)
+        macro = trim_bench.MACRO in netlist.subckt_names(cells_text)
         chosen = trim_bench.tester_code(folder, header, cells)
         # a failed post step at one code still lets the other code run, so that both logs are there
         runs, failures = {}, []
         for code in sorted({UNTRIMMED, chosen.code}):
             try:
-                runs[code] = run_code(folder, text, code, header, cells, args.post, filled)
+                runs[code] = run_code(folder, text, code, header, cells, args.post, filled, macro)
             except CodedBenchError as error:
                 failures.append(str(error))
         if failures:

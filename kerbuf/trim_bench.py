@@ -15,6 +15,7 @@ TESTER_STEP = 0.010                  # V, gate offset either side of vbn
 SPREAD_VDD = (3.0, 3.3, 3.6)
 SPREAD_TEMP = (-40, 27, 105)
 CELL = "bias_generator"
+MACRO = "kerbuf"
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "build", "netlist", f"{CELL}.spice")    # gives M1's size
 TIMEOUT = 600
@@ -43,24 +44,43 @@ def set_code(code):
     return [f"alter etrim{bit} gain={level}" for bit, level in zip((3, 2, 1, 0), bits(code))]
 
 
-def deck(header, cells, ports, m1_probe, first=()):
+def macro_placement(ports):
+    """kerbuf in unity gain at mid-supply into the rated load; the tester reaches its own pins."""
+    nets = " ".join("out" if port == "inn" else port for port in ports)
+    return [
+        f"xdut {nets} {MACRO}",
+        f"vsource source 0 {TESTER_VDD / 2}",
+        "rsource source inp 1k",
+        "cload out 0 50p",
+        "rload out mid 2k",
+        f"vmid mid 0 {TESTER_VDD / 2}",
+    ]
+
+
+def deck(header, cells, ports, m1_probe, first=(), macro=False):
     """The tester's 16 x 2 monitor points, then M1's gm everywhere (tester points only if m1_probe is None).
 
-    m1_probe is an ngspice expression, the sum of the gm of every finger device of M1.
-    first holds control lines to run before the tester's, at the corner's own temperature.
+    ports are those of the bias generator, or with macro those of kerbuf, which is then
+    measured whole through its pins. m1_probe is an ngspice expression, the sum of the gm
+    of every finger device of M1. first holds control lines to run before the tester's,
+    at the corner's own temperature.
     """
-    nets = " ".join(ports)
+    if macro and m1_probe is not None:
+        raise BenchError("M1's gm is read on the bias generator alone, not through the macro")
     lines = [
-        f"* trim bench for {CELL}",
+        f"* trim bench for {MACRO if macro else CELL}",
         f".include {header}",
         f".include {cells}",
-        f"xbias {nets} {CELL}",
+    ]
+    lines += macro_placement(ports) if macro else [f"xbias {' '.join(ports)} {CELL}"]
+    lines += [
         "vsupply vdd 0 3.3",
         "vground vss 0 0",
         ".options method=gear reltol=1e-4 rshunt=1e12",
     ]
     lines += [f"etrim{bit} trim{bit} 0 vdd 0 0" for bit in (3, 2, 1, 0)]
-    lines += loads(ports)
+    if not macro:
+        lines += loads(ports)
     lines += [
         "* tester forcing on the monitor",
         "edrain drain_force 0 vbn 0 1",
@@ -154,11 +174,17 @@ def trim_from(folder, tester):
 
 
 def tester_code(folder, header, cells):
-    """The code that the trim procedure picks for this corner's process and sample."""
+    """The code that the trim procedure picks for this corner's process and sample.
+
+    On the whole kerbuf macro through its own pins where the netlist holds kerbuf, as a
+    tester reaches a part, otherwise on the bias generator alone.
+    """
     with open(cells) as handle:
         text = handle.read()
-    ports, _ = netlist.subckt_body(text, CELL)
-    tester, _ = parse(run_ngspice(folder, deck(header, cells, ports, None), "tester"), with_m1=False)
+    macro = MACRO in netlist.subckt_names(text)
+    ports, _ = netlist.subckt_body(text, MACRO if macro else CELL)
+    tester, _ = parse(run_ngspice(folder, deck(header, cells, ports, None, macro=macro), "tester"),
+                      with_m1=False)
     return trim_from(folder, tester)
 
 

@@ -59,15 +59,6 @@ proc dummy_strip {x yc l side} {
 }
 
 # WIDE WIRING
-# An array of vias at a 0.5 um pitch over a box
-proc vias {layer x1 y1 x2 y2} {
-    for {set x [expr {$x1 + 0.25}]} {$x < $x2 - 0.2} {set x [expr {$x + 0.5}]} {
-        for {set y [expr {$y1 + 0.25}]} {$y < $y2 - 0.2} {set y [expr {$y + 0.5}]} {
-            via $layer $x $y
-        }
-    }
-}
-
 # A Metal3 band across a device, with via2 arrays on the strips of its net
 proc band {net x1 y1 x2 y2} {
     global strips

@@ -12,6 +12,15 @@ proc via {layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# An array of vias at a 0.5 um pitch over a box
+proc vias {layer x1 y1 x2 y2} {
+    for {set x [expr {$x1 + 0.25}]} {$x < $x2 - 0.2} {set x [expr {$x + 0.5}]} {
+        for {set y [expr {$y1 + 0.25}]} {$y < $y2 - 0.2} {set y [expr {$y + 0.5}]} {
+            via $layer $x $y
+        }
+    }
+}
+
 # DEVICES
 # The generator puts the bounding box corner at the box; the origin offsets below are
 # those of sg13_hv_nmos, sg13_hv_pmos and rppd in this kit. Strips and gate bars follow

@@ -10,7 +10,7 @@ LAYER_PROPERTIES = os.path.join(
 WIDTH, HEIGHT = 1600, 440
 
 
-def plot(gds, png):
+def plot(gds, png, width=WIDTH, height=HEIGHT):
     if not os.path.isfile(gds):
         raise SystemExit(f"{gds}: no such file")
     view = lay.LayoutView()
@@ -23,10 +23,10 @@ def plot(gds, png):
     view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, WIDTH, HEIGHT)
+    view.save_image(png, width, height)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_layout.py GDS PNG")
-    plot(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 5):
+        raise SystemExit("usage: plot_layout.py GDS PNG [WIDTH HEIGHT]")
+    plot(sys.argv[1], sys.argv[2], *(int(size) for size in sys.argv[3:]))

@@ -19,6 +19,14 @@ def test_deck_at_a_code():
     assert f".include {ROOT / 'cells' / 'kerbuf.spice'}" in lines
 
 
+def test_macro_deck_leaves_out_the_top_level():
+    """The drawn macro's netlist holds kerbuf itself; a second definition would replace it."""
+    lines = coded_bench.coded_deck(DECK, 3, "h", "c", macro=True).splitlines()
+    assert not [line for line in lines if "kerbuf.spice" in line]
+    assert lines[1:3] == [".include h", ".include c"]
+    assert ".param code=3" in lines
+
+
 @pytest.mark.parametrize("broken", [DECK.replace(".param code=8\n", ""),
                                     DECK + ".param code=8\n",
                                     DECK.replace(".include ../cells/kerbuf.spice\n", "")])

@@ -93,3 +93,38 @@ def test_stray_device_stops_the_bench(monkeypatch, tmp_path, capsys):
 def test_missing_schematic_stops_the_bench(monkeypatch, tmp_path, capsys):
     assert run_main(monkeypatch, tmp_path, "bias_extracted.spice", "no_such_netlist.spice") == 1
     assert "no_such_netlist.spice" in capsys.readouterr().err
+
+
+MACRO_PORTS = ["vdd", "vss", "inp", "inn", "out", "trim3", "trim2", "trim1", "trim0", "vbn", "gm_gate", "gm_drain"]
+
+
+def test_tester_deck_reaches_the_macro_through_its_pins():
+    lines = trim_bench.deck("header.spice", "cells.spice", MACRO_PORTS, None, macro=True).splitlines()
+    assert "xdut vdd vss inp out out trim3 trim2 trim1 trim0 vbn gm_gate gm_drain kerbuf" in lines
+    assert not [line for line in lines if line.startswith(("xbias", "xload"))]
+    assert {"rsource source inp 1k", "cload out 0 50p", "rload out mid 2k", "vmid mid 0 1.65"} <= set(lines)
+    assert {"vdrain drain_force gm_drain 0", "vgate gm_gate gate_force 0"} <= set(lines)
+    assert sum(line == "op" for line in lines) == 32
+
+
+def test_macro_deck_reads_no_m1():
+    with pytest.raises(trim_bench.BenchError, match="bias generator alone"):
+        trim_bench.deck("header.spice", "cells.spice", MACRO_PORTS, "@n.x[gm]", macro=True)
+
+
+def test_tester_code_follows_the_netlist(monkeypatch, tmp_path):
+    """The macro's netlist is measured whole, a netlist without kerbuf on the bias generator."""
+    seen = []
+
+    def tester_run(folder, text, name):
+        seen.append(text.splitlines()[0])
+        # monitor gm of 86 uS at code 0 rising by 2 uS a code
+        return "\n".join(f"tester {code} {side * 0.01} {1e-6 + side * 0.01 * (86e-6 + 2e-6 * code)}"
+                         for code in range(16) for side in (-1, 1))
+
+    monkeypatch.setattr(trim_bench, "run_ngspice", tester_run)
+    macro = tmp_path / "macro.spice"
+    macro.write_text(".subckt kerbuf " + " ".join(MACRO_PORTS) + "\n.ends\n")
+    assert trim_bench.tester_code(str(tmp_path), "header.spice", str(macro)).code == 7
+    trim_bench.tester_code(str(tmp_path), "header.spice", str(CASES / "bias_extracted.spice"))
+    assert seen == ["* trim bench for kerbuf", "* trim bench for bias_generator"]
