@@ -34,9 +34,10 @@ gm_gate    test       gate of the gm monitor; tie to vss in use
 gm_drain   test       drain of the gm monitor; tie to vss in use
 =========  =========  ========================================================================
 
-The symbol cells/kerbuf.sym places the macro in an xschem schematic. Its netlist line
-follows the pin order of the subcircuit in cells/kerbuf.spice, which includes the three
-leaf netlists.
+The symbol cells/kerbuf.sym places the macro in an xschem schematic, and the Verilog stub
+verilog/kerbuf.v declares it for a digital flow. Both follow the pin order of the
+subcircuit in cells/kerbuf.spice, which includes the three leaf netlists. The pins'
+places on the macro are given under Macro.
 
 Operating conditions
 --------------------
@@ -56,8 +57,7 @@ Electrical characteristics
 Minimum and maximum are over the five corners (tt; ss with wcs passives at 3.0 V and
 -40 C or 105 C; ff with bcs passives at 3.6 V and -40 C or 105 C); typical is tt at 3.3 V
 and 27 C. Every figure comes from the ``signoff run`` inside .ci/run on a clean clone of
-commit abb387c (5 min 47 s on 8 cores); later runs on commits 98ea3d0 and 79f6941 gave
-the same figures. The last column names the bench and the source
+commit fe12263 (6 min 19 s on 8 cores). The last column names the bench and the source
 of the figure: E for the amplifier with its three drawn blocks extracted (the parallel
 fingers of each extraction merged), L for the extracted bias generator alone, S for the
 extracted stage alone, M for the model. The amplifier benches run at code 8 and at the
@@ -133,7 +133,7 @@ code that the trim procedure picks, and the worse figure is given.
      - open_loop, E
    * - Phase margin
      - open loop, worst common mode, phase read from its value at 1 Hz
-     - 65.7
+     - 65.8
      - 73.9
      - 80.3
      - deg
@@ -326,15 +326,69 @@ procedure chooses the code nearest the 100 uS target.
 Bias current after supply ramps of 1 us and 1 ms to 3.3 V at tt, read as the current of
 the gm monitor with its gate and drain held at vbn, where it copies M1.
 
-Layout
-------
+Macro
+-----
 
-The three blocks are drawn in Magic and pass the kit's DRC deck and LVS: the bias
-generator with its trim array (layout/bias_generator.tcl, 392 um by 98.5 um), the input
-stage (layout/input_stage.tcl, 210 um by 79.6 um) and the output stage
-(layout/output_stage.tcl, 325.5 um by 68 um). The figures above simulate their extracted
-netlists. The top level, with the wires between the blocks as estimated loads, is not yet
-drawn as one macro cell, so the macro has no pins, LEF abstract or outline yet.
+.. image:: kerbuf_layout.png
+
+The macro is 974 um wide and 116.5 um high (0.1135 mm2). The bias generator, the input
+stage and the output stage stand in one row from left to right inside a substrate tie
+ring, with a second ring around the output stage. vss and vdd run as 8 um Metal3 straps
+along the bottom and the top edge and are pinned at both side edges. Every pin lies on
+a routing track of its layer (Metal3 pitch 0.42 um, Metal4 pitch 0.48 um), and each
+position below is the centre of the pin, from the macro's lower left corner.
+
+==========  ======  ======  ===============================  ==========
+Pin         Side    Layer   Position (um)                    Width (um)
+==========  ======  ======  ===============================  ==========
+vdd         left    Metal3  y = 112.14, also on the right    8
+vss         left    Metal3  y = 4.62, also on the right      8
+inp         bottom  Metal4  x = 530.40                       0.3
+inn         bottom  Metal4  x = 531.36                       0.3
+out         right   Metal3  y = 37.80                        8
+trim3       left    Metal3  y = 75.60                        0.38
+trim2       left    Metal3  y = 76.44                        0.38
+trim1       left    Metal3  y = 77.28                        0.38
+trim0       left    Metal3  y = 78.12                        0.38
+vbn         left    Metal3  y = 14.28                        0.38
+gm_gate     left    Metal3  y = 41.58                        0.38
+gm_drain    left    Metal3  y = 15.54                        0.38
+==========  ======  ======  ===============================  ==========
+
+The supply straps and the out pad are 8 um wide, good for 16 mA by the kit's current-density
+rule. The output stage's own paths are sized for 6 mA (design notes). Views of the macro:
+
+- GDS: build/gds/kerbuf.gds, built by ``make layout`` from layout/kerbuf.tcl and the
+  three block scripts. It is not committed.
+- LEF abstract: lef/kerbuf.lef, CLASS BLOCK, each pin on its own metal with its direction
+  and use, the rest under OBS. It is written by the same make step, and CI checks that
+  the committed file equals the one built.
+- Netlist for LVS: build/netlist/kerbuf.spice, built by ``make netlists`` from the three
+  leaf netlists and the top level without its estimated wire loads.
+- Simulation model: cells/kerbuf.spice with the three leaf netlists, the wiring between
+  the blocks as estimated loads, each at least the drawn macro's.
+- xschem symbol: cells/kerbuf.sym.
+- Verilog stub of the ports, for integrators: verilog/kerbuf.v.
+
+The macro passes the kit's DRC deck and LVS (119 devices and 12 ports). The blocks pass
+on their own too: the bias generator with its trim array (392 um by 98.5 um), the input
+stage (210 um by 79.6 um) and the output stage (325.5 um by 68 um). The amplifier figures
+above simulate the three extracted blocks. The stability row is also judged on the
+extracted macro as a whole (the amplifier's open_loop deck, codes 8 and trimmed, the
+tester's readings for the trim taken through the macro's own pins):
+
+=========  ==========  ========
+Corner     UGF (MHz)   PM (deg)
+=========  ==========  ========
+tt         9.63        73.9
+slow_cold  8.48        78.5
+slow_hot   7.93        80.3
+fast_cold  9.90        65.7
+fast_hot   9.72        68.1
+=========  ==========  ========
+
+The limits are at least 5 MHz and 55 deg. The phase at 1 Hz lies within 1.51 deg of 0 at
+every corner.
 
 Not characterised
 -----------------

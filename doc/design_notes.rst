@@ -1053,3 +1053,170 @@ MCP and D1P 0.5 um above their rows
     layer before and after that change (XOR of the GDS files).
 
 After these fixes the kit's DRC deck and LVS passed at their first run.
+
+Macro
+-----
+
+.. image:: kerbuf_layout.png
+
+layout/kerbuf.tcl assembles the macro from the three drawn blocks. It reads their built
+GDS files read-only, so that each block is written back unchanged with the EXTBlock layer
+that was added to its rppd cells, places them as the instances xbias, xinput and xoutput,
+and wires them with straight Metal3 and Metal4. ``make layout`` writes
+build/gds/kerbuf.gds and build/lef/kerbuf.lef. The macro is 974 um by 116.5 um
+(0.1135 mm2, against the 0.15 mm2 budget).
+
+Floorplan
+~~~~~~~~~
+
+The blocks stand in one row in signal order: the bias generator at x = 12 um, the input
+stage at x = 418.48 um and the output stage at x = 644.5 um, with out on the right edge.
+Every block has its vss track along its bottom edge, and the three tracks lie on one vss
+strap. The input stage sits 0.4 um lower than the other two for that, because its track
+is 0.4 um higher in the cell.
+
+- Gap between the bias generator and the input stage (14 um): isnk_in and isrc_in go
+  straight to the input stage's left edge, each with one Metal4 column. The six lines to
+  the output stage rise on their own Metal4 columns to a channel of six Metal3 tracks at
+  1.2 um pitch above the input stage.
+- Channel above the input stage: about 228 um of the six bias lines, between the input
+  stage's top edge and the vdd strap. Only the input stage's vdd column crosses them, at
+  their left end, so the lines couple to each other and to vdd and to no signal net.
+- Gap between the input stage and the output stage (16 um): the four folding-node nets on
+  the four columns nearest the input stage, then the six bias lines dropping to the
+  output stage's left edge. Each net has its own column and its own tracks, so no two
+  nets share a Metal3 height or a Metal4 column.
+- Wires from a block port to the channel or to the next block are 0.38 um Metal3 and
+  0.3 um Metal4, as inside the blocks. Their lengths are 50 to 60 um for the folding
+  nodes and 300 to 340 um for each line to the output stage.
+
+Supplies
+~~~~~~~~
+
+vss and vdd are 8 um Metal3 straps along the bottom and the top edge of the macro, each
+reaching both side edges, so 16 mA at 2 mA/um (the current-density rule of the output
+stage section). vss reaches the output stage through its own 3.6 um rail, which lies on
+the strap over the whole width of the output pair. vdd reaches the output stage through
+a Metal4 riser 8 um wide from the strap down to the stage's 4 um vdd rail over MOP, with
+128 via3 at the rail and 256 at the strap. The bias generator and the input stage draw
+well under 1 mA together and reach the vdd strap each through one 0.6 um Metal4 column.
+Where the vss strap joins the output stage's vss rail the two form a Metal3 area over
+10 um in both directions, whose nearest neighbour (the out band of MON) is 0.6 um away,
+exactly the M3.f space.
+
+Substrate ties
+~~~~~~~~~~~~~~
+
+A 0.8 um substrate tie ring runs 0.6 um inside the macro's edge, and a vertical strip in
+the gap before the output stage closes a second ring around the output stage, inside
+which the stage has its own ring around the output pair. The bottom side of the ring lies
+under the vss strap and is tied up to it every 10 um through via1 and via2. The other
+sides reach vss through the ring's Metal1 and the blocks' own ties.
+
+Pins
+~~~~
+
+Every port is a pin at the macro edge on a routing track of its layer (Metal3 at a
+0.42 um pitch, Metal4 at 0.48 um), labelled on metal in the top cell:
+
+- The tester pins on the left edge, where the bias generator has its trim, vbn and
+  monitor lines. Each pin's track lies at most 0.14 um from its line, so each joins its
+  line in one jog on Metal3.
+- inp and inn on the bottom edge on Metal4, 0.96 um apart, next to the input stage's own
+  inp and inn columns, which they meet with a 0.08 um jog each. They are 440 um from out
+  and 530 um from the tester pins.
+- out on the right edge: a Metal3 pad 8 um wide over the output stage's out column and
+  its stub to the edge, with 96 and 246 via3.
+- vdd and vss at both ends of their straps.
+
+The LEF abstract is written by Magic's ``lef write -hide`` at the end of the same script,
+after the pin directions and uses and the outline (FIXED_BBOX) are set, and gets one first
+line that names the script. lef/kerbuf.lef is that file as committed. signoff's rebuilt
+check holds it equal to the one make writes, and its lef check finds 12 pins, a size of
+974 by 116.5 um and no metal outside a PIN or OBS.
+
+Wire loads of the top level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+cells/kerbuf.spice, which the amplifier benches of signoff/kerbuf.toml simulate with the
+three extracted blocks, carries the wiring between the blocks as estimated loads. The
+extracted macro holds each net between blocks whole. kerbuf/wire_loads.py takes the
+macro's capacitance on each net (a coupling capacitor counted on both its nets) less
+what the three block extractions hold on the same net, and tests/test_wire_loads.py
+fails where an estimate is below that share. From ``make merged`` on commit fe12263:
+
+===================  =============  ==================
+net                  estimate (fF)  macro wiring (fF)
+===================  =============  ==================
+isnk_in, isrc_in     15             4.0, 5.5
+six output lines     30, now 45     30.1 to 39.5
+dn_p to dp_n         12             5.7 to 7.4
+inp, inn             8              1.4
+out                  40             4.1
+tester pins          10             0.9 to 2.5
+===================  =============  ==================
+
+The six lines to the output stage were the only estimates below the drawn figure, and
+were raised to 45 fF each.
+
+Checks
+~~~~~~
+
+signoff/kerbuf_macro.toml lists the cell kerbuf alone. Its schematic is
+build/netlist/kerbuf.spice, which make writes from the three leaf netlists and the top
+level with the estimated wire loads left out, because an ideal capacitor fails LVS
+(tests/test_macro_netlist.py sees that every subcircuit is defined and no capacitor line
+is left). In the CI run on commit fe12263 the kit's DRC deck finds no error, LVS matches
+119 devices and 12 ports, the extraction holds 5906 fF of wiring, and the lef and
+rebuilt checks pass. The benches simulate the macro's extraction with parallel fingers
+merged (716 fingers into 81 devices). Our rule script gives 16.93 um as the largest
+distance from N+ to a substrate tie (LU.b, in the bias generator) and no wide-metal space
+below its rule. Magic reports "parent and child disagree on CIF" for the thick-oxide
+layer three times when it writes the macro, because the substrate ring's tie carries
+ThickGateOx in the top cell while the blocks are read-only; the kit's DRC deck finds no
+error on that layer.
+
+macro_open_loop runs the amplifier's open_loop deck on the extracted macro, with the
+loop-phase gate of kerbuf/loop_gain.py and the project's own row macro_loop_phase_1hz.
+The trim code comes from the tester's 32 readings taken through the macro's own vbn,
+gm_gate, gm_drain and trim pins, with the amplifier in unity gain at mid-supply into the
+rated load. The procedure picks the same codes as on the bias generator alone (8 at tt,
+12 at both slow corners, 3 at both fast corners). CI run on commit fe12263, each figure
+the worse of code 8 and the trimmed code, beside the same deck on the three extracted
+blocks with the estimated wire loads (signoff/kerbuf.toml):
+
+=========  ==============  ==============  ================  ================
+corner     UGF macro       UGF blocks      PM macro (deg)    PM blocks (deg)
+           (MHz)           (MHz)
+=========  ==============  ==============  ================  ================
+tt         9.635           9.631           73.87             73.91
+slow_cold  8.482           8.483           78.51             78.49
+slow_hot   7.934           7.930           80.27             80.27
+fast_cold  9.899           9.894           65.69             65.82
+fast_hot   9.721           9.719           68.07             68.14
+=========  ==============  ==============  ================  ================
+
+The phase at 1 Hz is within 1.51 deg of 0 at every corner on both. The two agree within
+0.13 deg and 0.005 MHz, so the estimated loads stand for the drawn wiring as far as
+stability goes.
+
+Failures met while assembling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Extraction refused for want of its own output
+    ``signoff extract`` refused kerbuf_macro.toml while its ``extracted`` key named
+    build/merged/kerbuf.spice, the file that make merges from that very extraction.
+    Fix: the key reads a [vars] entry, and make extracts with that entry set empty.
+
+vdd and vss pins at one end of their straps
+    The first LEF gave vdd and vss one pin shape each, at the left end, although the
+    straps are labelled at both ends. Cause: Magic's LEF writer takes a pin from the
+    ports only, and the right-hand labels were plain labels. Fix: they are made ports
+    of the same index.
+
+Bias lines above their estimate
+    The first extraction gave 30.1 to 39.5 fF of top-level wiring on the six lines to the
+    output stage, against 30 fF estimated in cells/kerbuf.spice. Fix: the estimates were
+    raised to 45 fF. Every row of signoff/kerbuf.toml is met with them.
+
+After the first build the kit's DRC deck and LVS passed at their first run.

@@ -309,7 +309,8 @@ Stage layout plan
 
 The plan to repair the output stage's inner loop, draw both stages and assemble the macro
 was read against the built netlists, the benches and a recorded CI run. Rows M1 to M5 are
-its findings; rows E1 and E2 are failing cases met while building.
+its findings. Rows E1 and E2 are failing cases met while drawing the stages, and E3 to E5
+failing cases met while assembling the macro.
 
 .. list-table::
    :header-rows: 1
@@ -333,7 +334,8 @@ its findings; rows E1 and E2 are failing cases met while building.
        writes the switch current, summed over the fingers found, into the decks.
      - tests/test_stages.py (renumbered fingers, flat names, a missing device, a stray
        device); noise, open_loop and model on renumbered and per-finger stage netlists
-       (design notes)
+       (design notes); macro_open_loop on the flat extracted macro, whose trim code comes
+       from the tester's readings through the macro's own pins (tests/test_trim_bench.py)
    * - M2
      - open_loop wrapped the 1 Hz phase and took PM = 180 + phase at the UGF, so the
        inverted loop at fast_cold printed 97 dB and 65.3 deg and passed, and a plainly
@@ -359,9 +361,11 @@ its findings; rows E1 and E2 are failing cases met while building.
    * - M3
      - The macro's LVS netlist would carry the top level's 22 ideal wire capacitors.
      - serious
-     - Not built yet: the macro is assembled in the next work, with a flat LVS netlist
-       that make builds without the wire loads.
-     - listed in signoff/pending (macro_unity_gain_frequency, macro_phase_margin)
+     - make writes build/netlist/kerbuf.spice from the three leaf netlists and the top
+       level with every capacitor line left out. The top level keeps its loads for the
+       benches of signoff/kerbuf.toml, each at least the drawn macro's wiring on its net.
+     - tests/test_macro_netlist.py; lvs of signoff/kerbuf_macro.toml (119 devices and 12
+       ports match); tests/test_wire_loads.py
    * - M4
      - The schematic listed out first on both cap_cmim, whose first pin is the top plate,
        while the drawing puts the bottom plate on out.
@@ -397,3 +401,26 @@ its findings; rows E1 and E2 are failing cases met while building.
      - The procedure takes the width as a real number. An XOR of all three drawings
        before and after differs on no layer.
      - DRC of the three drawn blocks
+   * - E3
+     - The first extraction of the macro gave 30.1 to 39.5 fF of top-level wiring on the
+       six bias lines to the output stage, which run about 320 um through the channel
+       above the input stage, against 30 fF estimated in the top level.
+     - moderate
+     - The six estimates were raised to 45 fF. Every row of signoff/kerbuf.toml is met
+       with them, and the macro's UGF and PM agree with the blocks' within 0.005 MHz and
+       0.13 deg.
+     - tests/test_wire_loads.py on every build; signoff/kerbuf.toml and
+       signoff/kerbuf_macro.toml in CI
+   * - E4
+     - signoff extract refused the macro's configuration while its ``extracted`` key named
+       the merged netlist that make builds from that extraction.
+     - minor
+     - The key reads a [vars] entry, which make sets empty when it extracts.
+     - ``make merged`` in CI
+   * - E5
+     - The first LEF had one pin shape for each of vdd and vss, at the left end of its
+       strap, because the labels at the right end were not ports.
+     - minor
+     - The right-hand labels are ports of the same index, and each supply pin now has a
+       shape at both edges.
+     - lef and rebuilt checks of signoff/kerbuf_macro.toml

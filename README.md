@@ -8,8 +8,9 @@ gm follow one trimmed rppd resistor through a constant-gm beta multiplier. It ru
 
 The three blocks are xschem schematics, and each is drawn in Magic, checked in DRC and
 LVS, and extracted. Every amplifier bench simulates the three extracted blocks, with the
-parallel fingers of each extraction merged. The blocks are not yet assembled into one
-macro cell with pins and a LEF abstract.
+parallel fingers of each extraction merged. The blocks are assembled into the kerbuf
+macro, 974 um by 116.5 um, with its pins at the edges, supply straps, substrate tie rings
+and a LEF abstract, and the stability row is judged again on the extracted macro.
 
 ## Block diagram
 
@@ -43,7 +44,29 @@ macro cell with pins and a LEF abstract.
   placement procedures of [layout/place.tcl](layout/place.tcl)):
   [layout/bias_generator.tcl](layout/bias_generator.tcl),
   [layout/input_stage.tcl](layout/input_stage.tcl) and
-  [layout/output_stage.tcl](layout/output_stage.tcl).
+  [layout/output_stage.tcl](layout/output_stage.tcl), and the macro that places and wires
+  the three, [layout/kerbuf.tcl](layout/kerbuf.tcl).
+
+## The macro
+
+![kerbuf macro layout](doc/kerbuf_layout.png)
+
+The macro is one cell, kerbuf, with the bias generator, the input stage and the output
+stage in a row, 8 um vdd and vss straps along the top and bottom edges, and every port as
+a pin at the edge on a routing track (pin table in the
+[datasheet](doc/datasheet.rst)). Its views:
+
+| View | File | Made by |
+|---|---|---|
+| GDS | build/gds/kerbuf.gds (not committed) | `make layout` (layout/kerbuf.tcl) |
+| LEF abstract | [lef/kerbuf.lef](lef/kerbuf.lef) | `make layout`, Magic's `lef write`; the committed file must equal the built one |
+| LVS netlist | build/netlist/kerbuf.spice | `make netlists`, the leaf netlists and the top level without its wire loads |
+| Simulation top level | [cells/kerbuf.spice](cells/kerbuf.spice) | hand-written, with the wiring between blocks as estimated loads |
+| xschem symbol | [cells/kerbuf.sym](cells/kerbuf.sym) | hand-written |
+| Verilog stub | [verilog/kerbuf.v](verilog/kerbuf.v) | hand-written; tests/test_verilog_stub.py checks its port order |
+
+`make layout` builds the three blocks and then the macro from their GDS files, and writes
+the LEF beside it.
 
 ![bias generator layout](doc/bias_generator_layout.png)
 
@@ -53,29 +76,28 @@ macro cell with pins and a LEF abstract.
 
 The pictures are drawn from the built GDS by [layout/plot_layout.py](layout/plot_layout.py)
 (`make doc/CELL_layout.png`): the bias generator (392 um by 98.5 um), the input stage
-(210 um by 79.6 um) and the output stage (325.5 um by 68 um). The floorplans and the
+(210 um by 79.6 um), the output stage (325.5 um by 68 um) and the macro (974 um by
+116.5 um). The floorplans and the
 matching patterns are described in the design notes.
 
 ## Results
 
-These figures are from the `signoff run` inside `.ci/run` on a clean clone of commit
-abb387c (2026-12-25), with an empty HOME, which took 5 min 47 s on 8 cores. A second run
-on commit 98ea3d0, after the layout scripts had been tidied (the drawings the same on
-every layer) and the documents updated, gave the same value in every row of the four
-configurations in 6 min 4 s, and a third on commit 79f6941, after the last tidying of the
-output stage's script (its drawing again the same), did so in 6 min 20 s. In both, all
-four configurations ended SIGNOFF PASS: signoff/kerbuf.toml with all 16 spec items met
-(the locked rows, the project's own rows loop_phase_1hz and inner_loop_conductance, and
-the three stretch rows) and both of its planted faults caught, signoff/kerbuf_bias.toml,
-signoff/kerbuf_input.toml and signoff/kerbuf_output.toml each with lock, drc, lvs, pex and
-spec, and kerbuf_bias.toml with its layout fault. `signoff run --release` on all four
-configurations in the clone of 98ea3d0 also ended SIGNOFF PASS. Every amplifier figure
-simulates the three drawn blocks, extracted, with the parallel fingers of each extraction
-merged; the trim rows and bias_reference_supply simulate the extracted bias generator
-alone, and the two stage rows their extracted stage alone. The amplifier benches run at
-code 8 and at the code that the trim procedure picks for the corner's process and sample,
-and each figure is the worse of the two. Only model_noise compares a model figure (with
-the transistors' own, at mid-supply and code 8).
+The table comes from the `signoff run` inside `.ci/run` on a clean clone of commit
+fe12263 with an empty HOME (6 min 19 s on 8 cores), in which all five configurations ended
+SIGNOFF PASS.
+
+signoff/kerbuf.toml met all 16 spec items (the locked rows, the project's own rows
+loop_phase_1hz and inner_loop_conductance, and the three stretch rows) and caught both of
+its planted faults. signoff/kerbuf_bias.toml, kerbuf_input.toml and kerbuf_output.toml each
+passed lock, drc, lvs, pex and spec, and kerbuf_bias.toml caught its layout fault.
+signoff/kerbuf_macro.toml passed lock, drc, lvs, pex, lef, rebuilt and spec on the whole
+macro. Every amplifier figure simulates the three drawn blocks, extracted, with the
+parallel fingers of each extraction merged, and the estimated wiring between them. The
+macro rows simulate the extracted macro itself. The trim rows and bias_reference_supply
+simulate the extracted bias generator alone, and the two stage rows their extracted stage
+alone. The amplifier benches run at code 8 and at the code that the trim procedure picks
+for the corner's process and sample, and each figure is the worse of the two. Only
+model_noise compares a model figure (with the transistors' own, at mid-supply and code 8).
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -83,7 +105,10 @@ the transistors' own, at mid-supply and code 8).
 | input_stage_noise (input stage alone) | at most 18 nV/rtHz | 10.07 | 11.94 (slow_hot) |
 | open_loop_gain | at least 72 dB | 97.4 | 91.8 (fast_hot) |
 | unity_gain_frequency | at least 5 MHz | 9.63 | 7.93 (slow_hot) |
-| phase_margin | at least 55 deg | 73.9 | 65.7 (fast_cold) |
+| phase_margin | at least 55 deg | 73.9 | 65.8 (fast_cold) |
+| macro_unity_gain_frequency (extracted macro) | at least 5 MHz | 9.63 | 7.93 (slow_hot) |
+| macro_phase_margin (extracted macro) | at least 55 deg | 73.9 | 65.7 (fast_cold) |
+| macro_loop_phase_1hz (extracted macro, own row) | at most 45 deg | 0.84 | 1.51 (slow_cold) |
 | loop_phase_1hz (own row) | at most 45 deg | 0.84 | 1.51 (slow_cold) |
 | inner_loop_conductance (own row) | at least 0 nS | 50.0 | 39.5 (slow_hot) |
 | reference_supply (3.0 to 3.6 V) | at most 1% | 0.051 | 0.127 (fast_hot) |
@@ -107,21 +132,21 @@ tt 13.68 nV/rtHz at 100 kHz against 13.68 from the transistors (mid-supply, code
 offset sigma of 0.63 mV before trim, and a trim yield of 100% against 3% over 20,000
 samples (worst sample 2.37%, ss). Its figures at every corner are in the design notes.
 
-The three drawn blocks have zero DRC errors in the kit's KLayout deck and match their
-schematics in LVS. The three planted faults are caught: the start-up hold capacitor
+The three drawn blocks and the macro have zero DRC errors in the kit's KLayout deck and
+match their schematics in LVS. The three planted faults are caught: the start-up hold capacitor
 (startup_ramp_1us, 36.7 us at slow_cold), the top summing mirror without its source
 resistors, left out of the schematic and the drawing alike (input_noise, 19.46 nV/rtHz at
 slow_hot), and the M2 unit strapped to vss in the drawing (lvs). Our own measurement
 (`make rules`) gives the largest distance from N+ to a substrate tie as 16.93 um in the
-bias generator, 6.93 um in the input stage and 14.34 um in the output stage, against
-20 um (LU.b), and no space beside a wide line below its rule. The crossing corners, run
+bias generator and in the macro, 6.93 um in the input stage and 14.34 um in the output
+stage, against 20 um (LU.b), and no space beside a wide line below its rule. The crossing corners, run
 outside CI with `make crossings`, are recorded in the design notes: every row is met at
 all six, with the phase at 1 Hz at most 1.57 deg from 0.
 
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives the pins, operating
-conditions, electrical characteristics and typical curves. What is still open is listed
-in [signoff/pending](signoff/pending): the macro's stability rows, because the macro is
-not assembled yet, and the input stage's gm flatness aim, shown out of reach.
+conditions, electrical characteristics, typical curves and the macro's outline and pin
+places. What is still open is listed in [signoff/pending](signoff/pending): the input
+stage's gm flatness aim, shown out of reach.
 The design notes ([doc/design_notes.rst](doc/design_notes.rst)) give the bias figures, the
 noise by device group, the trace and repair of the output stage's inner loop, the
 layouts, and the failures met while building. The review table is in
@@ -135,25 +160,32 @@ layouts, and the failures met while building. The review table is in
 - ngspice 45, xschem, Magic 8.3, GNU make, and the IHP SG13G2 kit under `PDK_ROOT`
   (default `/opt/pdk`).
 - netgen, for `make compare` and its tests.
+- Icarus Verilog, for the test of the Verilog stub.
 - Python 3 with NumPy 2, pytest, matplotlib and the klayout module. `.ci/run` installs
   all four.
 
 ## Commands
 
-- `make check` builds the netlists, the three GDS files and their merged extractions,
+- `make check` builds the netlists, the four GDS files and their merged extractions,
   runs the tests and our own measurement of LU.b and the wide-metal spacing rules on each
   GDS, runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
   `.ci/run` calls it on a clean checkout.
 - `make signoff` runs the main job: every configuration with `-v`, each followed by its
   results table.
 - `make test` runs only the tests of the Python measurement code and of the trim procedure.
-- `make netlists` builds the leaf netlists from the xschem sources in build/netlist.
+- `make netlists` builds the leaf netlists from the xschem sources in build/netlist, and
+  the macro's LVS netlist build/netlist/kerbuf.spice from them and the top level.
 - `make layout` builds build/gds/bias_generator.gds, input_stage.gds and
-  output_stage.gds; `make rules` measures LU.b and the wide-metal spacing on each
+  output_stage.gds, then the macro build/gds/kerbuf.gds and its LEF
+  build/lef/kerbuf.lef; `make rules` measures LU.b and the wide-metal spacing on each
   (layout/check_rules.py).
-- `make merged` takes each drawn block's extraction from `signoff extract` and merges its
-  parallel fingers (kerbuf/merge_fingers.py) into build/merged, which the amplifier
-  benches of signoff/kerbuf.toml simulate.
+- `make merged` takes each drawn block's and the macro's extraction from
+  `signoff extract` and merges its parallel fingers (kerbuf/merge_fingers.py) into
+  build/merged, which the amplifier benches of signoff/kerbuf.toml and the macro's bench
+  simulate.
+- `python3 -m kerbuf.wire_loads` compares the top level's estimated wire loads with the
+  extracted macro's wiring between the blocks (tests/test_wire_loads.py runs it on the
+  build).
 - `make compare` (outside CI) compares each leaf netlist with the one built from the schematics of an
   earlier commit (COMPARE_BASE), by netgen and by every device's size parameters, and
   fails on any difference.
@@ -173,14 +205,15 @@ layouts, and the failures met while building. The review table is in
   the trimmed code), the look-up of stage devices by their connections (`stages.py`),
   the measures of start-up time, settling time, loop gain and noise by group, the model
   of noise, offset and trim error (`model.py`) with its bench (`model_bench.py`), the
-  schematic comparison, the merging of extracted fingers (`merge_fingers.py`), the
-  datasheet curves and the crossings runner.
-- `layout/`: the layout scripts of the three blocks and their placement procedures, the
-  EXTBlock step, the picture script and the rule measurement.
-- `signoff/`: the four configurations (kerbuf.toml for the amplifier, kerbuf_bias.toml,
-  kerbuf_input.toml and kerbuf_output.toml for the three drawn blocks), the project's
-  copies of the locked limits (kerbuf_macro.limits.toml among them, for the macro still
-  to be assembled), and the pending list. `crossings/`: the configuration of the crossing corners, run by `make crossings`.
+  schematic comparison, the merging of extracted fingers (`merge_fingers.py`), the wire
+  loads against the drawn macro (`wire_loads.py`), the datasheet curves and the
+  crossings runner.
+- `layout/`: the layout scripts of the three blocks and of the macro, their placement
+  procedures, the EXTBlock step, the picture script and the rule measurement.
+- `lef/`: the macro's LEF abstract. `verilog/`: the stub of its ports.
+- `signoff/`: the five configurations (kerbuf.toml for the amplifier, kerbuf_bias.toml,
+  kerbuf_input.toml and kerbuf_output.toml for the three drawn blocks, kerbuf_macro.toml
+  for the macro), the project's copies of the locked limits, and the pending list. `crossings/`: the configuration of the crossing corners, run by `make crossings`.
 - `tests/`: pytest tests; `tests/cases/`: their inputs (hand-written, or written by
   `tests/cases/make_cases.py` or `tests/cases/make_stage_cases.py` where the file says
   so); `tests/faults/`: the planted faults.
