@@ -22,7 +22,7 @@ all: netlists layout merged
 
 netlists: $(NETLISTS) build/netlist/kerbuf.spice
 
-layout: $(DRAWN:%=build/gds/%.gds) build/gds/kerbuf.gds
+layout: $(DRAWN:%=build/gds/%.gds) build/gds/kerbuf.gds build/lef/kerbuf.lef
 
 merged: $(MERGED:%=build/merged/%.spice)
 
@@ -34,8 +34,11 @@ build/gds/%.gds: layout/%.tcl layout/place.tcl layout/add_extblock.py
 	@test -f $@ || { echo "magic wrote no $@; see build/gds/$*.log"; tail -5 build/gds/$*.log; exit 1; }
 	$(PYTHON) layout/add_extblock.py $@
 
-# the macro reads the three blocks' GDS
+# the macro reads the three blocks' GDS, and its script writes the LEF too
 build/gds/kerbuf.gds: $(DRAWN:%=build/gds/%.gds)
+
+build/lef/kerbuf.lef: build/gds/kerbuf.gds
+	@test -f $@ || { echo "magic wrote no $@; see build/gds/kerbuf.log"; exit 1; }
 
 # signoff extract writes build/extracted/CELL.spice
 build/merged/%.spice: build/gds/%.gds build/netlist/%.spice kerbuf/merge_fingers.py

@@ -172,7 +172,9 @@ layouts, and the failures met while building. The review table is in
   `.ci/run` calls it on a clean checkout.
 - `make signoff` runs the main job: every configuration with `-v`, each followed by its
   results table.
-- `make test` runs only the tests of the Python measurement code and of the trim procedure.
+- `make test` runs only the tests of the Python measurement code, the trim procedure and
+  the views. Two of them read the built macro (its LVS netlist and its extraction), so
+  they fail until `make netlists merged` has run.
 - `make netlists` builds the leaf netlists from the xschem sources in build/netlist, and
   the macro's LVS netlist build/netlist/kerbuf.spice from them and the top level.
 - `make layout` builds build/gds/bias_generator.gds, input_stage.gds and
