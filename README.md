@@ -47,6 +47,17 @@ and a LEF abstract, and the stability row is judged again on the extracted macro
   [layout/output_stage.tcl](layout/output_stage.tcl), and the macro that places and wires
   the three, [layout/kerbuf.tcl](layout/kerbuf.tcl).
 
+![bias generator layout](doc/bias_generator_layout.png)
+
+![input stage layout](doc/input_stage_layout.png)
+
+![output stage layout](doc/output_stage_layout.png)
+
+The pictures are drawn from the built GDS by [layout/plot_layout.py](layout/plot_layout.py)
+(`make doc/CELL_layout.png`): the bias generator (392 um by 98.5 um), the input stage
+(210 um by 79.6 um), the output stage (325.5 um by 68 um) and the macro (974 um by
+116.5 um). The floorplans and the matching patterns are described in the design notes.
+
 ## The macro
 
 ![kerbuf macro layout](doc/kerbuf_layout.png)
@@ -67,18 +78,6 @@ a pin at the edge on a routing track (pin table in the
 
 `make layout` builds the three blocks and then the macro from their GDS files, and writes
 the LEF beside it.
-
-![bias generator layout](doc/bias_generator_layout.png)
-
-![input stage layout](doc/input_stage_layout.png)
-
-![output stage layout](doc/output_stage_layout.png)
-
-The pictures are drawn from the built GDS by [layout/plot_layout.py](layout/plot_layout.py)
-(`make doc/CELL_layout.png`): the bias generator (392 um by 98.5 um), the input stage
-(210 um by 79.6 um), the output stage (325.5 um by 68 um) and the macro (974 um by
-116.5 um). The floorplans and the
-matching patterns are described in the design notes.
 
 ## Results
 
