@@ -47,16 +47,18 @@ proc vline {x y1 y2} {
     rect metal4 [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.25}] [expr {$x + 0.15}] [expr {max($y1, $y2) + 0.25}]
 }
 
-# From a block's port at (x1, y1) along Metal3 to column x, on Metal4 to y2, and along
-# Metal3 to the other block's port at x2. The net is labelled on its first stretch.
+# From (x1, y1) along Metal3 to column x, on Metal4 to y2, and along Metal3 to x2. A net
+# named is labelled on the first stretch.
 proc route {net x1 y1 x y2 x2} {
     hline $y1 $x1 [expr {$x + 0.25}]
     vline $x $y1 $y2
     hline $y2 [expr {$x - 0.25}] $x2
     via via3 $x $y1
     via via3 $x $y2
-    box values [expr {min($x1, $x)}] [expr {$y1 - 0.19}] [expr {max($x1, $x)}] [expr {$y1 + 0.19}]
-    label $net c metal3
+    if {$net ne ""} {
+        box values [expr {min($x1, $x)}] [expr {$y1 - 0.19}] [expr {max($x1, $x)}] [expr {$y1 + 0.19}]
+        label $net c metal3
+    }
 }
 
 set bias_right [expr {$xb + 392.0}]
@@ -80,11 +82,8 @@ foreach {net bias_y channel_y riser drop output_y} {
     isrc_ab   62.9 7.6 411.0 639.0 31.8
 } {
     set y [expr {$channel_top + $channel_y}]
-    route $net [expr {$bias_right - 0.3}] [expr {$yb + $bias_y}] $riser $y [expr {$drop + 0.25}]
-    vline $drop $y [expr {$yo + $output_y}]
-    via via3 $drop $y
-    via via3 $drop [expr {$yo + $output_y}]
-    hline [expr {$yo + $output_y}] [expr {$drop - 0.25}] [expr {$output_left + 0.3}]
+    route $net [expr {$bias_right - 0.3}] [expr {$yb + $bias_y}] $riser $y $drop
+    route "" $drop $y $drop [expr {$yo + $output_y}] [expr {$output_left + 0.3}]
 }
 
 # Folding nodes: input stage to output stage, in the second gap left of the drops
@@ -108,17 +107,17 @@ rect metal3 0 $vss_bottom $width $vss_top
 rect metal3 0 $vdd_bottom $width $vdd_top
 
 # vdd of the bias generator (right edge) and of the input stage (left edge) up to the
-# strap on Metal4
-set bias_vdd [expr {$yb + 84.5}]
-hline $bias_vdd [expr {$bias_right - 0.3}] 405.3
-rect metal4 404.7 [expr {$bias_vdd - 0.3}] 405.3 [expr {$vdd_bottom + 1.0}]
-via via3 405.0 $bias_vdd
-via via3 405.0 [expr {$vdd_bottom + 0.5}]
-set input_vdd [expr {$yi + 78.6}]
-hline $input_vdd 415.7 [expr {$input_left + 0.3}]
-rect metal4 415.7 [expr {$input_vdd - 0.3}] 416.3 [expr {$vdd_bottom + 1.0}]
-via via3 416.0 $input_vdd
-via via3 416.0 [expr {$vdd_bottom + 0.5}]
+# strap on a 0.6 um Metal4 column each
+proc vdd_column {x y x_port} {
+    global vdd_bottom
+    hline $y $x_port [expr {$x_port < $x ? $x + 0.3 : $x - 0.3}]
+    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$vdd_bottom + 1.0}]
+    via via3 $x $y
+    via via3 $x [expr {$vdd_bottom + 0.5}]
+}
+
+vdd_column 405.0 [expr {$yb + 84.5}] [expr {$bias_right - 0.3}]
+vdd_column 416.0 [expr {$yi + 78.6}] [expr {$input_left + 0.3}]
 
 # vdd of the output stage: a Metal4 riser 8 um wide from its vdd rail over the output
 # pair, between the stage's own vdd columns
