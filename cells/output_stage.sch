@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {output_stage: folded-cascode summing circuit, floating class-AB control, output pair} 0 -100 0 0 0.5 0.5 {}
+T {output_stage: folded-cascode summing circuit, floating class-AB control, output pair, current limit} 0 -100 0 0 0.5 0.5 {}
 C {iopin.sym} 0 0 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 0 1160 0 1 {name=p2 lab=vss}
 C {iopin.sym} 0 620 0 1 {name=p3 lab=dn_p}
@@ -224,18 +224,22 @@ T {2 units, mirror ratio 6.5} 1100 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1080 1080 0 1 {name=RBS w=2u l=199.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1080 1110 1080 1160 {lab=vss}
 T {RBL times 6.5} 860 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3400 400 0 0 {name=MOP l=0.4u w=320u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 400 0 0 {name=MOP l=0.4u w=320u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3420 0 3420 370 {lab=vdd}
 N 3420 370 3420 400 {lab=vdd}
 N 3420 430 3420 750 {lab=out}
 T {gm_out above 8.5 mS at tt,
 saturated at vdd - 0.3 V
-into the load} 3530 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3400 780 0 0 {name=MON l=0.45u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+into the load; 64 fingers of
+5 um keep each strip under
+0.6 mA at 15 mA} 3530 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 780 0 0 {name=MON l=0.45u w=160u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 3420 780 3420 810 {lab=vss}
 N 3420 810 3420 1160 {lab=vss}
 T {gm_out above 8.5 mS at tt,
-swing follows} 3530 750 0 0 0.2 0.2 {}
+swing follows; 64 fingers of
+2.5 um keep each strip under
+0.6 mA at 15 mA} 3530 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 560 0 0 {name=CMP model=cap_cmim w=46u l=46u m=1 spiceprefix=X}
 N 3000 590 3420 590 {lab=out}
 N 3420 590 3560 590 {lab=out}
@@ -256,3 +260,159 @@ C {lab_pin.sym} 3000 670 0 0 {name=l39 sig_type=std_logic lab=miller_n}
 N 3000 730 3000 780 {lab=gate_n}
 T {2.9 kOhm, left half-plane
 zero near 18 MHz} 3120 680 0 0 0.2 0.2 {}
+T {SOURCE CURRENT LIMIT} 3900 40 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3900 160 0 0 {name=MSP l=0.4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3920 130 0 1 {name=l101 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3920 190 0 1 {name=l102 sig_type=std_logic lab=copy_p}
+C {lab_pin.sym} 3880 160 0 0 {name=l103 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 3960 160 0 1 {name=l104 sig_type=std_logic lab=vdd}
+N 3920 160 3960 160 {lab=vdd}
+T {one MOP finger,
+copy at 1/64} 4010 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3900 320 0 0 {name=MTP l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3920 290 0 1 {name=l105 sig_type=std_logic lab=copy_p}
+C {lab_pin.sym} 3920 350 0 1 {name=l106 sig_type=std_logic lab=mirror_p}
+C {lab_pin.sym} 3880 320 0 0 {name=l107 sig_type=std_logic lab=equal_p}
+C {lab_pin.sym} 3960 320 0 1 {name=l108 sig_type=std_logic lab=copy_p}
+N 3920 320 3960 320 {lab=copy_p}
+T {matched to MTPD, holds
+copy_p at out} 4010 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 320 0 0 {name=MTPD l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 290 0 1 {name=l109 sig_type=std_logic lab=out}
+C {lab_pin.sym} 4520 350 0 1 {name=l110 sig_type=std_logic lab=equal_p}
+C {lab_pin.sym} 4480 320 0 0 {name=l111 sig_type=std_logic lab=equal_p}
+C {lab_pin.sym} 4560 320 0 1 {name=l112 sig_type=std_logic lab=out}
+N 4520 320 4560 320 {lab=out}
+T {MTP's twin, carries
+the copy from out} 4610 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 520 0 0 {name=MN1 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 490 0 1 {name=l113 sig_type=std_logic lab=mirror_p}
+C {lab_pin.sym} 3920 550 0 1 {name=l114 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3880 520 0 0 {name=l115 sig_type=std_logic lab=mirror_p}
+C {lab_pin.sym} 3960 520 0 1 {name=l116 sig_type=std_logic lab=vss}
+N 3920 520 3960 520 {lab=vss}
+T {copy mirror 1:1:1} 4010 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4500 520 0 0 {name=MN2 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4520 490 0 1 {name=l117 sig_type=std_logic lab=equal_p}
+C {lab_pin.sym} 4520 550 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4480 520 0 0 {name=l119 sig_type=std_logic lab=mirror_p}
+C {lab_pin.sym} 4560 520 0 1 {name=l120 sig_type=std_logic lab=vss}
+N 4520 520 4560 520 {lab=vss}
+T {feeds MTPD} 4610 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5100 520 0 0 {name=MN3 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5120 490 0 1 {name=l121 sig_type=std_logic lab=compare_p}
+C {lab_pin.sym} 5120 550 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5080 520 0 0 {name=l123 sig_type=std_logic lab=mirror_p}
+C {lab_pin.sym} 5160 520 0 1 {name=l124 sig_type=std_logic lab=vss}
+N 5120 520 5160 520 {lab=vss}
+T {copy into RSP} 5210 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5100 200 0 0 {name=RSP w=2u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5100 170 0 1 {name=l125 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5100 230 0 1 {name=l126 sig_type=std_logic lab=compare_p}
+T {15.6 kOhm, Vth part
+of the limit} 5160 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5400 200 0 0 {name=MBP l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5420 170 0 1 {name=l127 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5420 230 0 1 {name=l128 sig_type=std_logic lab=compare_p}
+C {lab_pin.sym} 5380 200 0 0 {name=l129 sig_type=std_logic lab=isnk_sum}
+C {lab_pin.sym} 5460 200 0 1 {name=l130 sig_type=std_logic lab=vdd}
+N 5420 200 5460 200 {lab=vdd}
+T {4 Iref offset, holds
+compare_p at vdd in use} 5510 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5100 360 0 0 {name=MLP l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5120 330 0 1 {name=l131 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5120 390 0 1 {name=l132 sig_type=std_logic lab=miller_p}
+C {lab_pin.sym} 5080 360 0 0 {name=l133 sig_type=std_logic lab=compare_p}
+C {lab_pin.sym} 5160 360 0 1 {name=l134 sig_type=std_logic lab=vdd}
+N 5120 360 5160 360 {lab=vdd}
+T {comparator and clamp,
+0.8 V overdrive at 50 uA} 5210 320 0 0 0.2 0.2 {}
+T {SINK CURRENT LIMIT} 3900 680 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 1100 0 0 {name=MSN l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 1070 0 1 {name=l135 sig_type=std_logic lab=copy_n}
+C {lab_pin.sym} 3920 1130 0 1 {name=l136 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3880 1100 0 0 {name=l137 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 3960 1100 0 1 {name=l138 sig_type=std_logic lab=vss}
+N 3920 1100 3960 1100 {lab=vss}
+T {one MON finger,
+copy at 1/64} 4010 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 940 0 0 {name=MTN l=0.5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 910 0 1 {name=l139 sig_type=std_logic lab=mirror_n}
+C {lab_pin.sym} 3920 970 0 1 {name=l140 sig_type=std_logic lab=copy_n}
+C {lab_pin.sym} 3880 940 0 0 {name=l141 sig_type=std_logic lab=equal_n}
+C {lab_pin.sym} 3960 940 0 1 {name=l142 sig_type=std_logic lab=vss}
+N 3920 940 3960 940 {lab=vss}
+T {matched to MTND, holds
+copy_n at out} 4010 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4500 940 0 0 {name=MTND l=0.5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4520 910 0 1 {name=l143 sig_type=std_logic lab=equal_n}
+C {lab_pin.sym} 4520 970 0 1 {name=l144 sig_type=std_logic lab=out}
+C {lab_pin.sym} 4480 940 0 0 {name=l145 sig_type=std_logic lab=equal_n}
+C {lab_pin.sym} 4560 940 0 1 {name=l146 sig_type=std_logic lab=vss}
+N 4520 940 4560 940 {lab=vss}
+T {MTN's twin, returns
+the copy to out} 4610 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3900 780 0 0 {name=MP1 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3920 750 0 1 {name=l147 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3920 810 0 1 {name=l148 sig_type=std_logic lab=mirror_n}
+C {lab_pin.sym} 3880 780 0 0 {name=l149 sig_type=std_logic lab=mirror_n}
+C {lab_pin.sym} 3960 780 0 1 {name=l150 sig_type=std_logic lab=vdd}
+N 3920 780 3960 780 {lab=vdd}
+T {copy mirror 1:1:1} 4010 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 780 0 0 {name=MP2 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 750 0 1 {name=l151 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4520 810 0 1 {name=l152 sig_type=std_logic lab=equal_n}
+C {lab_pin.sym} 4480 780 0 0 {name=l153 sig_type=std_logic lab=mirror_n}
+C {lab_pin.sym} 4560 780 0 1 {name=l154 sig_type=std_logic lab=vdd}
+N 4520 780 4560 780 {lab=vdd}
+T {feeds MTND} 4610 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5100 780 0 0 {name=MP3 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5120 750 0 1 {name=l155 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5120 810 0 1 {name=l156 sig_type=std_logic lab=compare_n}
+C {lab_pin.sym} 5080 780 0 0 {name=l157 sig_type=std_logic lab=mirror_n}
+C {lab_pin.sym} 5160 780 0 1 {name=l158 sig_type=std_logic lab=vdd}
+N 5120 780 5160 780 {lab=vdd}
+T {copy into RSN} 5210 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5100 1060 0 0 {name=RSN w=2u l=180u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5100 1030 0 1 {name=l159 sig_type=std_logic lab=compare_n}
+C {lab_pin.sym} 5100 1090 0 1 {name=l160 sig_type=std_logic lab=vss}
+T {23 kOhm, Vth part of the
+limit, longer than RSP since
+MON climbs above 3 V} 5160 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5400 1060 0 0 {name=MBN l=1u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 1030 0 1 {name=l161 sig_type=std_logic lab=compare_n}
+C {lab_pin.sym} 5420 1090 0 1 {name=l162 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5380 1060 0 0 {name=l163 sig_type=std_logic lab=offset_bias}
+C {lab_pin.sym} 5460 1060 0 1 {name=l164 sig_type=std_logic lab=vss}
+N 5420 1060 5460 1060 {lab=vss}
+T {2 Iref offset, holds
+compare_n at vss in use} 5510 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 780 0 0 {name=MBQ l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6020 750 0 1 {name=l165 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6020 810 0 1 {name=l166 sig_type=std_logic lab=offset_bias}
+C {lab_pin.sym} 5980 780 0 0 {name=l167 sig_type=std_logic lab=isnk_sum}
+C {lab_pin.sym} 6060 780 0 1 {name=l168 sig_type=std_logic lab=vdd}
+N 6020 780 6060 780 {lab=vdd}
+T {Iref from the
+summing line} 6110 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6000 940 0 0 {name=MBD l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6020 910 0 1 {name=l169 sig_type=std_logic lab=offset_bias}
+C {lab_pin.sym} 6020 970 0 1 {name=l170 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5980 940 0 0 {name=l171 sig_type=std_logic lab=offset_bias}
+C {lab_pin.sym} 6060 940 0 1 {name=l172 sig_type=std_logic lab=vss}
+N 6020 940 6060 940 {lab=vss}
+T {diode for MBN at half
+its width} 6110 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5100 920 0 0 {name=MLN l=1u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5120 890 0 1 {name=l173 sig_type=std_logic lab=miller_n}
+C {lab_pin.sym} 5120 950 0 1 {name=l174 sig_type=std_logic lab=clamp_degen_n}
+C {lab_pin.sym} 5080 920 0 0 {name=l175 sig_type=std_logic lab=compare_n}
+C {lab_pin.sym} 5160 920 0 1 {name=l176 sig_type=std_logic lab=vss}
+N 5120 920 5160 920 {lab=vss}
+T {comparator and clamp; RLN
+sets the sink loop's crossover} 5210 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5700 1060 0 0 {name=RLN w=2u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5700 1030 0 1 {name=l200 sig_type=std_logic lab=clamp_degen_n}
+C {lab_pin.sym} 5700 1090 0 1 {name=l201 sig_type=std_logic lab=vss}
+T {7.8 kOhm, halves MLN's
+gm at 50 uA} 5760 1040 0 0 0.2 0.2 {}

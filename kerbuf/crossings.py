@@ -10,7 +10,7 @@ import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
-from kerbuf import netlist, trim_bench
+from kerbuf import netlist, stages, trim_bench
 
 ROOT = trim_bench.ROOT
 CONFIG = "crossings/kerbuf_crossings.toml"
@@ -18,14 +18,16 @@ OUT = os.path.join("build", "crossings")
 AMPLIFIER_BENCHES = ("open_loop", "gate_conductance", "supply_sweep", "startup_fast", "step")
 RUN_TIMEOUT = 1800                   # s, one signoff sim of one bench at one corner
 JOBS = 4
+QUANTITIES = ("ids", "gm", "vds", "vdss")
 
-CORNER_LIB = re.compile(r"^\.lib\s+corner\w+\.lib\s+\w+\s*$", re.MULTILINE | re.IGNORECASE)
-TEMP = re.compile(r"^\.temp\s+\S+\s*$", re.MULTILINE | re.IGNORECASE)
-SUPPLY = re.compile(r"^\.param\s+(supply|vdd)\s*=\s*\S+\s*$", re.MULTILINE | re.IGNORECASE)
-IREF = re.compile(r"^\.param\s+iref\s*=\s*\S+\s*$", re.MULTILINE | re.IGNORECASE)
-CELL_INCLUDE = re.compile(r"^\.include\s+\S*build/netlist/\w+\.spice\s*$", re.MULTILINE | re.IGNORECASE)
+SIGNOFF_LINE = re.compile(r"^\s*(\.lib|\.temp|\.inc\w*|\.param\s+(?:vdd|iref)\s*=)", re.MULTILINE | re.IGNORECASE)
+IREF_USE = re.compile(r"\{[^{}]*\biref\b[^{}]*\}", re.IGNORECASE)
+TOKEN = re.compile(r"\{(\w+):(\w+)\}")
+SAVE_LINE = re.compile(r"^\s*\.?save\b", re.IGNORECASE)
+ECHOED = re.compile(r'^\s*echo\s+"?\s*([A-Za-z_][\w()#.]*)\s*=', re.IGNORECASE)
+PRINTED = re.compile(r"^\s*print\s+([^>]+)$", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w()#.]*)\s*=\s*(\S+)\s*$")
-FIGURE_START = re.compile(r"^[A-Za-z_][\w()#.]*\s*=")
+FIGURE_START = re.compile(r"^([A-Za-z_][\w()#.]*)\s*=")
 NETLISTS = re.compile(r"^Not a sign-off\. (.+?); runs in ", re.MULTILINE)
 TROUBLE = re.compile(r"\berror\b|failed|not available|timestep too small", re.IGNORECASE)
 
@@ -36,40 +38,96 @@ class CrossingError(RuntimeError):
 
 # BLOCK BENCH AT A CORNER
 
-def corner_deck(text, corner, header, cells, iref=None):
-    """A block deck with its own corner lines and netlist include replaced by signoff's header and cells."""
-    title, _, body = text.partition("\n")
-    if not CORNER_LIB.search(body):
-        raise CrossingError("the deck has no .lib corner line")
-    if len(TEMP.findall(body)) != 1:
-        raise CrossingError("the deck needs exactly one .temp line")
-    supplies = SUPPLY.findall(body)
-    if len(supplies) != 1:
-        raise CrossingError("the deck needs exactly one '.param supply=' or '.param vdd=' line")
-    if len(CELL_INCLUDE.findall(body)) != 1:
-        raise CrossingError("the deck needs exactly one .include of a netlist in build/netlist")
-    irefs = len(IREF.findall(body))
-    if irefs > 1 or (irefs == 1) != (iref is not None):
-        raise CrossingError("the deck's '.param iref=' line and the bias current do not agree")
+def placed_views(text, cells_text, schematic=None, top=None):
+    """A stages view of every kerbuf cell that the deck places under its instance name in kerbuf."""
+    placed = stages.instances(stages.read(stages.TOP) if top is None else top)
+    views = []
+    for line in netlist.logical_lines(text):
+        words = [word for word in line.lower().split() if "=" not in word]
+        if len(words) < 2 or not words[0].startswith("x") or words[-1] not in placed:
+            continue
+        instance = placed[words[-1]][0]
+        if words[0] != instance:
+            raise CrossingError(f"the deck places {words[-1]} as {words[0]}; its device probes need {instance}")
+        views.append(stages.view(cells_text, words[-1], schematic, top))
+    return views
 
-    body = CORNER_LIB.sub("", body)
-    body = TEMP.sub("", body)
-    body = CELL_INCLUDE.sub("", body)
-    body = SUPPLY.sub(".param supply={vdd}" if supplies[0].lower() == "supply" else "", body)
+
+def comment(line):
+    return line.lstrip().startswith("*")
+
+
+def device_probes(text, cells_text, schematic=None, top=None):
+    """The devices of every {QUANTITY:NAME} token, NAME a device of a placed cell's schematic."""
+    tokens = [token for line in text.splitlines() if not comment(line) for token in TOKEN.findall(line)]
+    if not tokens:
+        return {}
+    views = placed_views(text, cells_text, schematic, top)
+    found = {}
+    for quantity, name in tokens:
+        name = name.lower()
+        if quantity not in QUANTITIES:
+            raise CrossingError(f"{{{quantity}:{name}}} asks for {quantity}, not one of {', '.join(QUANTITIES)}")
+        if name in found:
+            continue
+        owners = [view for view in views if any(name in cls.names for cls in view.classes)]
+        if len(owners) != 1:
+            where = " and ".join(view.cell for view in owners) or "no cell that the deck places"
+            raise CrossingError(f"{{{quantity}:{name}}}: {name} is a device of {where}")
+        device = owners[0].named([name])[name]
+        if device.model not in stages.MOS:
+            raise CrossingError(f"{{{quantity}:{name}}}: {name} is a {device.model}, not a MOS device")
+        found[name] = device
+    return found
+
+
+def probe_text(quantity, device, save):
+    """A token as ngspice text: the sum over the fingers, or on a save line their vectors.
+
+    Fingers of one class share their bias, so vds and vdss are read on the first. The
+    kit's PSP gives ids, vds and vdss of a finger with drain and source swapped unchanged.
+    """
+    if quantity in ("vds", "vdss"):
+        return stages.probe(device.paths[0], device.model, quantity)
+    if save:
+        return " ".join(stages.probe(path, device.model, quantity) for path in device.paths)
+    total = stages.current_sum("", device) if quantity == "ids" else stages.gm_sum("", device)
+    return f"({total})"
+
+
+def check_deck(text, with_iref):
+    """A block deck leaves the corner, vdd and the cells to signoff, and iref to the reference run."""
+    own = SIGNOFF_LINE.search(text)
+    if own:
+        raise CrossingError(f"the deck has its own '{own.group(0).strip()}' line, which signoff or crossings gives")
+    if with_iref and not IREF_USE.search(text):
+        raise CrossingError("the bench takes the reference current, but the deck never uses {iref}")
+    if not with_iref and IREF_USE.search(text):
+        raise CrossingError("the deck uses {iref}, but the bench does not take the reference current (--iref)")
+
+
+def block_deck(text, corner, header, cells, probes, iref=None):
+    """The deck after signoff's header and cells, with iref set and its device tokens filled."""
+    title, _, body = text.partition("\n")
+    check_deck(body, iref is not None)
+    lines = []
+    for line in body.splitlines():
+        save = bool(SAVE_LINE.match(line))
+        if not comment(line):
+            line = TOKEN.sub(lambda match: probe_text(match.group(1), probes[match.group(2).lower()], save), line)
+        lines.append(line)
+    head = [f"{title} at {corner}", f".include {header}", f".include {cells}"]
     if iref is not None:
-        body = IREF.sub(f".param iref={iref:.6g}", body)
-    return f"{title} at {corner}\n.include {header}\n.include {cells}\n{body}"
+        head.append(f".param iref={iref:.6g}")
+    return "\n".join(head + lines) + "\n"
 
 
 def reference_current(folder, header, cells):
-    """Iref of the bias generator at this corner at code 8, the sum of M1's finger currents."""
+    """Iref of the bias generator at this corner at code 8, M1's current summed over its fingers."""
     with open(cells) as handle:
         text = handle.read()
-    with open(trim_bench.SCHEMATIC) as handle:
-        schematic = handle.read()
     ports, _ = netlist.subckt_body(text, trim_bench.CELL)
-    fingers = netlist.check_reference(text, schematic, trim_bench.CELL)
-    current = " + ".join(f"@n.xbias.{device.name}.nsg13_hv_nmos[ids]" for device in fingers)
+    m1 = stages.view(text, trim_bench.CELL).named(["xm1"])["xm1"]
 
     lines = [
         "* reference current of the bias generator",
@@ -89,7 +147,7 @@ def reference_current(folder, header, cells):
         "set num_threads=1",
         "set numdgt=12",
         "op",
-        f"let iref = {current}",
+        f"let iref = {stages.current_sum('', m1)}",
         "let vbn = v(vbn)",
         'echo "reference $&iref $&vbn"',
         ".endc",
@@ -109,6 +167,18 @@ def reference_current(folder, header, cells):
                 raise CrossingError(f"no operating point of the bias generator (vbn {vbn:.3g} V, iref {iref:.3g} A)")
             return iref
     raise CrossingError("ngspice printed no reference current; see reference.log")
+
+
+def declared(text):
+    """Names that the deck prints with echo "NAME = ..." or print, in its own spelling."""
+    names = []
+    for line in text.splitlines():
+        echoed, printed = ECHOED.match(line), PRINTED.match(line)
+        if echoed:
+            names.append(echoed.group(1).lower())
+        elif printed:
+            names += [word.lower() for word in printed.group(1).split()]
+    return list(dict.fromkeys(names))
 
 
 def figures(text):
@@ -146,19 +216,20 @@ def trimmed_names(found):
     return result
 
 
+def finite(text):
+    try:
+        return math.isfinite(float(text))
+    except ValueError:
+        return False
+
+
 def unparsed(text):
     """Lines of a command's log that look like 'name = value' but give no finite number."""
     bad = []
     for line in text.splitlines():
         match = FIGURE.match(line)
-        if not match and not FIGURE_START.match(line):
-            continue
-        try:
-            if match and math.isfinite(float(match.group(2))):
-                continue
-        except ValueError:
-            pass
-        bad.append(line.strip())
+        if (match and not finite(match.group(2))) or (not match and FIGURE_START.match(line)):
+            bad.append(line.strip())
     return bad
 
 
@@ -166,7 +237,35 @@ def trouble(text):
     return [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
 
 
-def block_main(deck_path):
+def check_log(log, names):
+    """Every declared figure printed, each as a finite number, and no ngspice trouble."""
+    problems = trouble(log)
+    if problems:
+        raise CrossingError(f"ngspice reported: {problems[0]}")
+    printed = set()
+    for line in log.splitlines():
+        start = FIGURE_START.match(line)
+        if not start or start.group(1).lower() not in names:
+            continue
+
+        # ngspice echoes an unknown vector as nothing and prints none at all
+        match = FIGURE.match(line)
+        if not match or not finite(match.group(2)):
+            raise CrossingError(f"unparsed figure in block.log: {line.strip()}")
+        printed.add(start.group(1).lower())
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise CrossingError(f"the deck printed no {', '.join(missing)}; see block.log")
+    found = figures(log)
+    if not found:
+        raise CrossingError("the deck printed no figures; see block.log")
+    for name, value in found:
+        if not finite(value):
+            raise CrossingError(f"{name} = {value} is not a finite number")
+    return found
+
+
+def block_main(deck_path, with_iref):
     try:
         folder, header, cells = trim_bench.signoff_paths()
         corner = os.environ["SIGNOFF_CORNER"]
@@ -174,27 +273,20 @@ def block_main(deck_path):
         raise CrossingError(f"{error.args[0]} is not set") from error
     with open(os.path.join(ROOT, deck_path)) as handle:
         text = handle.read()
-    iref = reference_current(folder, header, cells) if IREF.search(text) else None
-    trim_bench.run_ngspice(folder, corner_deck(text, corner, header, cells, iref), "block")
+    with open(cells) as handle:
+        cells_text = handle.read()
+    check_deck(text, with_iref)
+    probes = device_probes(text, cells_text)
+
+    iref = reference_current(folder, header, cells) if with_iref else None
+    trim_bench.run_ngspice(folder, block_deck(text, corner, header, cells, probes, iref), "block")
     with open(os.path.join(folder, "block.log")) as handle:
-        log = handle.read()
-    problems = trouble(log)
-    if problems:
-        raise CrossingError(f"ngspice reported: {problems[0]}")
-    found = figures(log)
-    if not found:
-        raise CrossingError("the deck printed no figures; see block.log")
+        found = check_log(handle.read(), declared(text))
 
     if iref is not None:
         print(f"bias_iref_ua = {iref * 1e6:.6g}")
     for name, value in found:
-        try:
-            number = float(value)
-        except ValueError as error:
-            raise CrossingError(f"{name} = {value} is not a number") from error
-        if not math.isfinite(number):
-            raise CrossingError(f"{name} = {value}")
-        print(f"{name} = {number:.6g}")
+        print(f"{name} = {float(value):.6g}")
     return 0
 
 
@@ -300,9 +392,7 @@ def run_bounded(command, timeout):
 
 def run_one(bench, corner, rows):
     folder = os.path.join(OUT, bench, corner)
-    # the block decks probe devices by their schematic names
-    view = [] if bench in AMPLIFIER_BENCHES else ["--schematic"]
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--samples", "0", *view, "--out", folder]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--samples", "0", "--out", folder]
     try:
         result = run_bounded(command, RUN_TIMEOUT)
     except subprocess.TimeoutExpired:
@@ -404,10 +494,11 @@ def main(argv=None):
     run.add_argument("--jobs", type=int, default=JOBS)
     block = commands.add_parser("block")
     block.add_argument("deck")
+    block.add_argument("--iref", action="store_true", help="set .param iref to the bias generator's reference current")
     args = parser.parse_args(argv)
     try:
         if args.command == "block":
-            return block_main(args.deck)
+            return block_main(args.deck, args.iref)
         if not 1 <= args.jobs <= JOBS:
             raise CrossingError(f"--jobs must be 1 to {JOBS}")
         return run_main(args.jobs)

@@ -29,6 +29,7 @@ SIMULATIONS = (
     ("open_loop", ["open_loop"], LOOP_CORNERS),
     ("model", ["model"], [corner for corner, _ in PROCESS_CORNERS]),
     ("typical", ["step", "startup_fast", "startup_slow"], ["tt"]),
+    ("short", ["short"], LOOP_CORNERS),
 )
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -203,6 +204,26 @@ def plot_startup():
     save(figure, "curve_startup.png")
 
 
+def plot_short():
+    figure, axes = plt.subplots(1, 2, sharey=True, figsize=(8.0, 3.6))
+    for corner in LOOP_CORNERS:
+        path = run_folder("short", "short", corner)
+        code = shipped_code(path)
+        for axis, name, sign in zip(axes, ("source", "sink"), (1, -1)):
+            _, (out, current) = wrdata(os.path.join(path, f"code{code}_curve_short_{name}.txt"), 2)
+            axis.plot(out, sign * current * 1e3, label=f"{corner} (code {code})")
+    for axis, title in zip(axes, ("input at vdd - 0.3 V, sourcing", "input at 0.3 V, sinking")):
+        axis.axhline(15, color="grey", linestyle="--", linewidth=0.8)
+        axis.axhline(2.5, color="grey", linestyle="--", linewidth=0.8)
+        axis.set_xlabel("out (V)")
+        axis.set_title(title)
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("output current (mA)")
+    axes[0].set_ylim(-2, 17)
+    axes[1].legend(fontsize=7)
+    save(figure, "curve_short.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--plots-only", action="store_true", help="draw from the runs already in build/curves")
@@ -215,6 +236,7 @@ def main(argv=None):
         plot_step()
         plot_trim()
         plot_startup()
+        plot_short()
     except (OSError, ValueError, subprocess.TimeoutExpired, CurveError) as error:
         print(f"curves: {error}", file=sys.stderr)
         return 1

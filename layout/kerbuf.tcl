@@ -19,7 +19,7 @@ load kerbuf
 # The bottom vss tracks of all three blocks lie on the vss strap, and the input stage sits
 # 0.4 um lower than the others for that. The input stage's x puts inp and inn 0.08 um from
 # two Metal4 tracks.
-set width 974.0
+set width 1050.5
 set height 116.5
 set xb 12.0
 set yb 8.2
@@ -119,42 +119,44 @@ proc vdd_column {x y x_port} {
 vdd_column 405.0 [expr {$yb + 84.5}] [expr {$bias_right - 0.3}]
 vdd_column 416.0 [expr {$yi + 78.6}] [expr {$input_left + 0.3}]
 
-# vdd of the output stage: a Metal4 riser 8 um wide from its vdd rail over the output
-# pair, between the stage's own vdd columns
-set riser_left [expr {$xo + 296.5}]
-set riser_right [expr {$xo + 304.5}]
-set rail_bottom [expr {$yo + 64.0}]
-set rail_top [expr {$yo + 68.0}]
-rect metal4 $riser_left $rail_bottom $riser_right $vdd_top
-vias via3 $riser_left $rail_bottom $riser_right $rail_top
+# vdd of the output stage: a Metal4 riser 8 um wide from the strap down onto the stage's
+# Metal4 sheet over MOP, which it overlaps by 3.95 um
+set riser_left [expr {$xo + 360.0}]
+set riser_right [expr {$xo + 368.0}]
+rect metal4 $riser_left [expr {$yo + 64.05}] $riser_right $vdd_top
 vias via3 $riser_left $vdd_bottom $riser_right $vdd_top
 
 # SUBSTRATE TIES
 # A ring around the macro, and a strip between the output stage and the rest that closes
 # a second ring around the output stage. The bottom side is tied up to the vss strap.
+# The ring is drawn with low-voltage ties, so that the top cell holds no thick oxide. With
+# hvsubconn, Magic wrote a 0.1 um ThickGateOx sliver 0.3 um above the bottom side of the
+# 1050 um macro (not of a 1000 um one), which failed TGO.e and TGO.f.
 set ring_in 0.6
 set ring_out 1.4
-tie p $ring_in $ring_in [expr {$width - $ring_in}] $ring_out
-for {set x [expr {$ring_in + 0.5}]} {$x < $width - $ring_in - 1.0} {set x [expr {$x + 10}]} {
-    via via2 [expr {$x + 0.65}] [expr {($ring_in + $ring_out) / 2}]
-}
 foreach {x1 y1 x2 y2} [list \
+        $ring_in $ring_in [expr {$width - $ring_in}] $ring_out \
         $ring_in $ring_in $ring_out [expr {$height - $ring_in}] \
         [expr {$width - $ring_out}] $ring_in [expr {$width - $ring_in}] [expr {$height - $ring_in}] \
         $ring_in [expr {$height - $ring_out}] [expr {$width - $ring_in}] [expr {$height - $ring_in}] \
         641.5 $ring_in 642.3 [expr {$height - $ring_in}]] {
     box values $x1 $y1 $x2 $y2
-    sg13g2::hvsubconn_draw
+    sg13g2::subconn_draw
+}
+set ring_y [expr {($ring_in + $ring_out) / 2}]
+for {set x [expr {$ring_in + 0.5}]} {$x < $width - $ring_in - 1.0} {set x [expr {$x + 10}]} {
+    rect via1 $x [expr {$ring_y - 0.13}] [expr {$x + 0.26}] [expr {$ring_y + 0.13}]
+    rect metal2 [expr {$x - 0.05}] [expr {$ring_y - 0.2}] [expr {$x + 0.85}] [expr {$ring_y + 0.2}]
+    via via2 [expr {$x + 0.65}] $ring_y
 }
 
 # OUTPUT PIN
-# A Metal3 pad 8 um wide on the output stage's out column and its stub to the edge
-set out_y 37.8
-set out_bottom [expr {$out_y - 4.0}]
-set out_top [expr {$out_y + 4.0}]
-rect metal3 [expr {$xo + 301.5}] $out_bottom $width $out_top
-vias via3 [expr {$xo + 301.5}] $out_bottom [expr {$xo + 304.5}] $out_top
-vias via3 [expr {$xo + 304.5}] [expr {$yo + 28.0}] [expr {$xo + 325.0}] [expr {$yo + 31.0}]
+# A Metal3 pad 8 um wide from the end of the output stage's out strap to the edge. It
+# starts 0.6 um right of the stage's own Metal3, which the strap passes over.
+set out_bottom [expr {$yo + 5.0}]
+set out_top [expr {$yo + 13.0}]
+rect metal3 [expr {$xo + 398.2}] $out_bottom $width $out_top
+vias via3 [expr {$xo + 398.2}] $out_bottom [expr {$xo + 402.0}] $out_top
 
 # EDGE PINS
 # Each pin 0.38 um wide on a routing track of its layer, keyed by net

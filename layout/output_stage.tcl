@@ -5,7 +5,7 @@ snap internal
 
 source layout/place.tcl
 
-set right 325.5
+set right 402.0
 set top 68.0
 
 # RESISTOR ARRAYS
@@ -183,7 +183,6 @@ rect nwell 55.0 34.05 95.2 66.1
 rect nwell 55.0 49.7 104.3 66.1
 rect nwell 97.1 34.05 128.2 47.9
 rect nwell 130.1 34.05 148.6 47.9
-rect nwell 281.9 47.9 320.8 60.0
 
 # MILLER COMPENSATION: nulling resistors beside the capacitors, bottom plates on out
 set xrzp 157.56
@@ -203,46 +202,157 @@ rect metal5 208.0 20.0 211.0 64.0
 top_plate 159.85 63.6 163.0
 top_plate 259.15 63.6 256.0
 
-# OUTPUT PAIR: D1N beside MON and D1P beside MOP, at their lengths
-set ymon 10.0
-set ymop 55.0
-mos xd1n nmos 2.5 0.45 1 293.0 5.4 ab_n_mid vss ab_n_mid tie
-mos xmon nmos 10 0.45 16 303.0 $ymon out vss gate_n
-mos xd1p pmos 5.0 0.4 1 284.5 57.0 ab_p_mid vdd ab_p_mid tie
-mos xmop pmos 8 0.4 40 303.03 $ymop out vdd gate_p
+# CURRENT LIMIT
+# RSP 2 x 60 um = 120 um and RSN 3 x 60 um = 180 um in one array of straight strips
+set xrs 288.08
+resistors xrs 60.0 5 $xrs 34.0
+series $xrs 2 34.0 60.0 bottom
+series [strip_at $xrs 2] 3 34.0 60.0 bottom
+lead vdd $xrs [pad_y 34.0 60.0 top] 67.6
+lead compare_p [strip_at $xrs 1] [pad_y 34.0 60.0 top] 63.0
+lead compare_n [strip_at $xrs 2] [pad_y 34.0 60.0 top] 64.2
+lead vss [strip_at $xrs 4] [pad_y 34.0 60.0 bottom] 0.3
 
-# vss: the rail along the bottom edge, MON's source band joined to it, D1N's source
-rect metal3 280.5 0.0 324.5 3.6
-band vss 295.9 5.3 310.1 9.3
-rect metal3 295.9 3.6 310.1 5.3
-rect metal3 293.1 3.6 296.0 4.3
-band vss 293.1 4.2 296.0 4.9
+# RLN 4 x 15 um in the free space above RBL and RBR, both ends at the bottom
+set xrln 270.0
+resistors xrln 15.0 4 $xrln 44.0
+series $xrln 4 44.0 15.0 top
+lead clamp_degen_n $xrln [pad_y 44.0 15.0 bottom] 35.6
+lead vss [strip_at $xrln 3] [pad_y 44.0 15.0 bottom] 34.4
 
-# out: MON's and MOP's drain bands joined by a Metal4 column, which carries out to the
-# right edge and, through a Metal5 strip, to the bottom plates
-band out 295.9 9.9 310.1 14.4
-band out 287.1 51.4 319.2 54.6
-rect metal4 301.5 9.9 304.5 54.6
-vias via3 301.5 9.9 304.5 14.4
-vias via3 301.5 51.4 304.5 54.6
-rect metal4 301.5 28.0 $right 31.0
-rect metal5 257.0 28.0 304.5 31.0
-vias via4 301.5 28.0 304.5 31.0
+# ROW L1: MN1 to MN3 between two dummies, then MBD and MBN
+set yl1 7.6
+set x 301.0
+mos xdl1l nmos 10 1 1 [next 2.68] $yl1 vss vss vss tie
+mos xmn1 nmos 10 1 1 [next 2.68] $yl1 mirror_p vss mirror_p tie
+mos xmn2 nmos 10 1 1 [next 2.68] $yl1 equal_p vss mirror_p
+mos xmn3 nmos 10 1 1 [next 2.68] $yl1 compare_p vss mirror_p
+mos xdl1r nmos 10 1 1 [next 2.68] $yl1 vss vss vss tie
+mos xmbd nmos 10 1 2 [next 4.06] $yl1 offset_bias vss offset_bias
+mos xmbn nmos 10 1 4 [next 6.82] $yl1 compare_n vss offset_bias
 
-# vdd: MOP's source band up to the rail along the top edge on Metal4
-band vdd 284.59 55.2 319.2 58.4
-rect metal3 280.5 64.0 324.5 $top
-foreach {x1 x2 y1} {289.0 291.0 55.2 310.0 312.0 55.2 316.5 318.5 48.6} {
-    rect metal4 $x1 $y1 $x2 $top
-    vias via3 $x1 55.2 $x2 58.4
-    vias via3 $x1 64.0 $x2 $top
+# ROW L2: MLN, then MTN and MTND side by side between two dummies
+set yl2 21.4
+set x 301.0
+mos xmln nmos 2.5 1 1 [next 2.68] $yl2 miller_n clamp_degen_n compare_n
+mos xdl2l nmos 5.0 0.5 1 [next 2.18] $yl2 vss vss vss tie
+mos xmtn nmos 5.0 0.5 1 [next 2.18] $yl2 mirror_n copy_n equal_n
+mos xmtnd nmos 5.0 0.5 1 [next 2.18] $yl2 equal_n out equal_n
+mos xdl2r nmos 5.0 0.5 1 [next 2.18] $yl2 vss vss vss tie
+
+# ROW L3: MTP and MTPD side by side, each in a well of its own on its source, then MBP
+# and MBQ in the vdd well
+set yl3 40.0
+mos xmtp pmos 10 0.5 1 302.5 $yl3 mirror_p copy_p equal_p
+mos xmtpd pmos 10 0.5 1 306.8 $yl3 equal_p out equal_p
+set x 310.5
+mos xmbp pmos 10 1 4 [next 6.82] $yl3 compare_p vdd isnk_sum
+mos xmbq pmos 10 1 1 [next 2.68] $yl3 offset_bias vdd isnk_sum
+
+# Tie of a well of its own under its device, joined on Metal1 to the source strip. The
+# well reaches 0.76 um past the tie, since 0.63 um failed NW.e1 on these short ties.
+proc own_well {net cx cy l} {
+    set bottom [expr {$cy - 6.4}]
+    tie n [expr {$cx - 0.45}] $bottom [expr {$cx + 0.45}] [expr {$bottom + 0.4}] $net
+    set source [expr {$cx + ($l + 0.38) / 2}]
+    rect metal1 [expr {$source - 0.13}] $bottom [expr {$source + 0.13}] [expr {$cy - 4.9}]
+    rect nwell [expr {$cx - 1.21}] [expr {$bottom - 0.76}] [expr {$cx + 1.21}] [expr {$cy - 5.6}]
 }
-foreach x {316.9 317.5 318.1} {
-    via via3 $x 48.8
+
+own_well copy_p 302.5 $yl3 0.5
+own_well out 306.8 $yl3 0.5
+
+# ROW L4: MLP, then MP1 to MP3 between two dummies
+set yl4 56.0
+set x 301.0
+mos xmlp pmos 5.0 1 1 [next 2.68] $yl4 miller_p vdd compare_p
+mos xdl4l pmos 10 1 1 [next 2.68] $yl4 vdd vdd vdd tie
+mos xmp1 pmos 10 1 2 [next 4.06] $yl4 mirror_n vdd mirror_n
+mos xmp2 pmos 10 1 2 [next 4.06] $yl4 equal_n vdd mirror_n
+mos xmp3 pmos 10 1 2 [next 4.06] $yl4 compare_n vdd mirror_n
+mos xdl4r pmos 10 1 1 [next 2.68] $yl4 vdd vdd vdd tie
+
+rect nwell 300.38 50.285 320.84 61.525
+rect nwell 309.88 34.285 319.62 50.285
+tie n 310.6 49.0 318.9 49.4
+
+# OUTPUT PAIR
+# Each row holds D1N or D1P and the copy MSN or MSP, each between dummies, and then MON or
+# MOP. Every single finger is drawn at the output device's own width and length.
+set ymon 6.0
+set ymop 60.0
+set x 333.0
+mos xdnl nmos 2.5 0.45 1 [next 2.13] $ymon vss vss vss tie
+mos xd1n nmos 2.5 0.45 1 [next 2.13] $ymon ab_n_mid vss ab_n_mid tie
+mos xdnm nmos 2.5 0.45 1 [next 2.13] $ymon vss vss vss tie
+mos xmsn nmos 2.5 0.45 1 [next 2.13] $ymon copy_n vss gate_n
+mos xdnr nmos 2.5 0.45 1 [next 2.13] $ymon vss vss vss tie
+mos xmon nmos 2.5 0.45 64 [next 54.42] $ymon out vss gate_n
+set x 333.0
+mos xdpl pmos 5.0 0.4 1 [next 2.08] $ymop vdd vdd vdd tie
+mos xd1p pmos 5.0 0.4 1 [next 2.08] $ymop ab_p_mid vdd ab_p_mid tie
+mos xdpm pmos 5.0 0.4 1 [next 2.08] $ymop vdd vdd vdd tie
+mos xmsp pmos 5.0 0.4 1 [next 2.08] $ymop copy_p vdd gate_p
+mos xdpr pmos 5.0 0.4 1 [next 2.08] $ymop vdd vdd vdd tie
+mos xmop pmos 5.0 0.4 64 [next 51.22] $ymop out vdd gate_p
+
+# Strips of a net in a row carried on Metal2 from the row's centre down to y_end
+proc extend {net x1 x2 y_row y_end} {
+    global strips
+    set found {}
+    foreach strip $strips {
+        lassign $strip snet x sy1 sy2
+        if {$snet eq $net && $x > $x1 && $x < $x2 && $sy1 < $y_row && $sy2 > $y_row} {
+            rect metal2 [expr {$x - 0.1}] $y_end [expr {$x + 0.1}] $y_row
+            lappend found [list $x $sy1]
+        }
+    }
+    foreach strip $found {
+        lassign $strip x sy1
+        pad $net $x $y_end $sy1
+    }
 }
+
+extend vss 332.0 398.0 $ymon 1.0
+extend out 343.0 394.0 $ymop 53.0
+extend copy_p 338.0 339.5 $ymop 53.0
+extend ab_p_mid 335.0 335.5 $ymop 53.0
+
+rect nwell 331.88 56.785 394.24 65.3
+
+# vss: a plate under the MON row, on the bottom rail
+rect metal3 332.4 0.0 397.6 0.6
+band vss 332.4 0.6 397.6 4.15
+
+# out: MON's drain band under a Metal4 strap 8.25 um wide that runs to the right edge, a
+# Metal4 column 8 um wide up to the plate under MOP, and a Metal5 strip to the bottom plates
+band out 343.6 4.75 397.3 7.2
+band copy_n 339.3 4.75 339.8 7.2
+rect metal4 343.6 4.75 $right 13.0
+vias via3 343.6 4.75 397.3 7.2
+rect metal4 343.6 13.0 351.6 53.0
+band out 343.3 53.0 393.8 57.0
+band copy_p 339.1 53.0 339.7 57.0
+rect metal4 343.3 53.0 393.8 57.0
+vias via3 343.3 53.0 393.8 57.0
+rect metal5 257.0 28.0 351.6 31.0
+vias via4 343.6 28.0 351.6 31.0
+
+# out of MTND and MTPD onto the column
+via via3 344.2 22.8
+via via3 344.2 41.4
+
+# vdd: MOP's source band and the rail along the top edge under one Metal4 sheet. The
+# well's tie is drawn first, because a band puts vias only on the patches already drawn.
+tie n 332.6 64.1 393.4 64.5
+band vdd 332.5 57.6 394.0 62.32
+band vdd 331.0 64.05 $right $top
+rect metal4 332.5 57.6 394.0 $top
+vias via3 332.5 57.6 394.0 62.32
+vias via3 332.5 64.05 394.0 $top
 
 # TIES
-tie p 2.0 0.1 325.0 0.5
+tie p 2.0 0.1 401.5 0.5
 tie p 55.5 16.2 264.5 16.6
 tie p 55.5 32.8 150.0 33.2
 tie n 56.0 34.8 94.5 35.2
@@ -250,12 +360,12 @@ tie n 97.8 34.8 127.5 35.2 gate_p
 tie n 130.8 34.8 147.9 35.2 ab_p_mid
 tie n 56.0 50.5 103.5 50.9
 tie n 56.0 65.0 103.5 65.4
-tie n 282.6 48.6 320.0 49.0
+tie p 300.5 16.2 326.0 16.6
 
 # substrate tie ring around the output pair
-tie p 280.0 0.1 280.4 67.6
-tie p 324.6 0.1 325.0 67.6
-tie p 280.0 67.2 325.0 67.6
+tie p 326.6 0.1 327.0 67.6
+tie p 399.6 0.1 400.0 67.6
+tie p 326.6 67.2 400.0 67.6
 
 # COLUMNS
 column vss 54.5
@@ -283,6 +393,30 @@ column ab_n_mid 282.0
 column ab_p_mid 283.0
 column gate_p 285.0
 column gate_n 287.0
+column isnk_sum 64.0
+column miller_p 157.3
+column miller_n 261.7
+
+# COLUMNS: current limit
+column vss 300.8
+column vdd 319.2
+column mirror_p 303.9
+column copy_p 303.3
+column equal_p 306.5
+column compare_p 309.3
+column mirror_n 305.5
+column equal_n 308.2
+column compare_n 316.0
+column clamp_degen_n 302.5
+column offset_bias 317.4
+
+# COLUMNS: output pair, from the tracks that cross the current limit
+column gate_n 328.0
+column gate_p 328.0
+column ab_n_mid 328.8
+column ab_p_mid 328.8
+column copy_n 329.6
+column copy_p 329.6
 
 # TRACKS: bottom rail and row N1
 track vss 0.3 0.0 $right
@@ -342,26 +476,80 @@ track mirror_gate 64.0 55.5 103.5
 track vdd 65.2 55.5 104.0
 track vdd 67.6 2.0 $right
 
-# TRACKS: Miller capacitors and output pair
+# TRACKS: Miller capacitors, and the lines into the current limit
 track miller_p 63.6 157.0 160.6
 track miller_n 63.6 258.4 262.0
-track ab_n_mid 6.0 281.7 292.9
-track gate_n 16.2 286.5 311.0
-track vdd 48.8 282.4 320.2
-track ab_p_mid 54.9 282.5 284.3
-track gate_p 60.2 284.5 320.0
+track miller_p 57.8 157.0 301.4
+track miller_n 22.2 261.2 301.4
+track isnk_sum 45.7 63.5 319.0
+
+# TRACKS: RLN to MLN's source
+track clamp_degen_n 35.6 269.5 302.8
+track clamp_degen_n 21.6 302.0 303.0
+track vss 34.4 263.5 278.0
+
+# TRACKS: current limit, rows L1 and L2
+track vss 3.0 300.5 324.9
+track mirror_p 4.2 303.5 304.2
+track equal_p 5.4 306.2 306.8
+track compare_p 6.6 308.9 309.6
+track offset_bias 7.8 314.3 317.7
+track compare_n 9.0 315.7 324.4
+track mirror_p 13.6 303.5 310.3
+track offset_bias 14.8 314.9 324.9
+track vss 16.4 300.5 326.0
+track mirror_n 19.2 305.2 306.3
+track equal_n 19.2 307.9 308.5
+track vss 20.4 300.5 312.0
+track copy_n 21.6 306.7 329.9
+track out 22.8 308.9 344.6
+track equal_n 24.8 305.9 309.2
+track compare_n 26.0 301.5 316.3
+
+# TRACKS: lines that cross the current limit to the output pair
+track gate_n 27.2 286.5 328.3
+track ab_n_mid 28.4 281.5 329.1
+track ab_p_mid 29.6 282.5 329.1
+track gate_p 30.8 284.5 328.3
+
+# TRACKS: current limit, rows L3 and L4
+track vdd 35.4 309.5 319.5
+track compare_p 36.6 309.0 316.4
+track offset_bias 37.8 317.2 317.8
+track mirror_p 39.0 301.8 304.2
+track equal_p 39.0 306.0 306.8
+track copy_p 40.2 302.7 303.6
+track out 41.4 307.0 344.6
+track equal_p 46.9 302.0 307.2
+track vdd 49.2 309.6 320.0
+track copy_p 51.4 303.0 329.9
+track mirror_n 52.6 305.2 309.5
+track equal_n 53.8 307.9 313.6
+track compare_n 55.0 314.4 317.6
+track vdd 56.2 302.3 322.0
+track mirror_n 61.8 305.2 317.8
+track compare_p 63.0 290.0 309.6
+track compare_n 64.2 292.8 316.3
+
+# TRACKS: output pair
+track ab_n_mid 5.4 328.5 335.5
+track copy_n 6.6 329.3 339.4
+track gate_n 8.2 327.7 397.3
+track ab_p_mid 54.4 328.5 335.45
+track copy_p 55.6 329.3 339.25
+track gate_p 63.4 327.7 394.0
 
 draw_columns
 
 # PORTS
 ports [list \
-        vdd metal3 300.0 67.0 304.0 $top \
-        vss metal3 300.0 0.0 304.0 1.0 \
+        vdd metal3 360.0 67.0 364.0 $top \
+        vss metal3 360.0 0.0 364.0 1.0 \
         dn_p metal3 0.0 56.81 1.0 57.19 \
         dn_n metal3 0.0 55.61 1.0 55.99 \
         dp_p metal3 0.0 8.81 1.0 9.19 \
         dp_n metal3 0.0 7.61 1.0 7.99 \
-        out metal4 [expr {$right - 1}] 28.0 $right 31.0 \
+        out metal4 [expr {$right - 1}] 4.75 $right 13.0 \
         isnk_sum metal3 0.0 43.01 1.0 43.39 \
         isrc_sum metal3 0.0 11.21 1.0 11.59 \
         isnk_casc metal3 0.0 44.21 1.0 44.59 \

@@ -1,17 +1,22 @@
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from kerbuf import crossings, trim_bench
+from kerbuf import crossings, netlist, stages, trim_bench
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
 BLOCK = (CASES / "crossings_block.sp").read_text()
+BLOCK_LOG = (CASES / "crossings_block.log").read_text()
 REFERENCE = (CASES / "crossings_reference.log").read_text()
 OPEN_LOOP = (CASES / "crossings_open_loop.log").read_text()
+FINGERS = (CASES / "stages_fingers.spice").read_text()
+SCHEMATIC = (CASES / "stages_schematic.spice").read_text()
+TOP = (ROOT / "cells" / "kerbuf.spice").read_text()
 HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
 GAIN = "open-loop gain into the rated load"
 SUPPLY = "reference current change from 3.0 to 3.6 V"
@@ -28,43 +33,94 @@ def table(*rows):
     return HEADER + "".join(lines)
 
 
-# CORNER DECK
+def deck(text, cells=FINGERS, iref=7.25e-6):
+    probes = crossings.device_probes(text, cells, SCHEMATIC, TOP)
+    return crossings.block_deck(text, "fast_wcs_hot", "/run/header.spice", "/run/cells.spice", probes, iref)
+
+
+# BLOCK DECK
 
 def test_block_deck_at_a_corner():
-    deck = crossings.corner_deck(BLOCK, "fast_wcs_hot", "/run/header.spice", "/run/cells.spice", 7.25e-6)
-    assert filled(deck) == filled((CASES / "crossings_block_at_corner.sp").read_text())
+    # xmpfp is X55 and X225 in the finger case, X225 with drain and source swapped
+    assert filled(deck(BLOCK)) == filled((CASES / "crossings_block_at_corner.sp").read_text())
 
 
-def test_supply_parameter_follows_the_corner():
-    text = BLOCK.replace(".param vdd=3.3", ".param supply=3.3")
-    lines = crossings.corner_deck(text, "tt", "h", "c", 7e-6).splitlines()
-    assert ".param supply={vdd}" in lines and ".param supply=3.3" not in lines
+def test_class_of_parallel_devices_is_summed():
+    text = BLOCK.replace("{ids:xmpfp}*1e6", "{ids:xmnt3}*1e6")
+    lines = deck(text, cells=SCHEMATIC).splitlines()
+    terms = " + ".join(f"abs(@n.xinput.xmnt{k}.nsg13_hv_nmos[ids])" for k in range(1, 5))
+    assert f"let i_refill_p_ua = ({terms})*1e6" in lines
 
 
-@pytest.mark.parametrize("broken, iref", [
-    (BLOCK.replace(".lib cornerMOShv.lib mos_tt\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n", ""), 7e-6),
-    (BLOCK.replace(".temp 27\n", ".temp 27\n.temp 105\n"), 7e-6),
-    (BLOCK.replace(".include ../../build/netlist/input_stage.spice\n", ""), 7e-6),
-    (BLOCK, None),
-    (BLOCK.replace(".param iref=7u\n", ""), 7e-6),
-], ids=["no_lib", "two_temp", "no_include", "iref_line_only", "iref_value_only"])
-def test_deck_without_its_corner_lines_fails(broken, iref):
-    with pytest.raises(crossings.CrossingError):
-        crossings.corner_deck(broken, "tt", "h", "c", iref)
+def test_fingers_of_a_device_are_summed():
+    text = BLOCK.replace("{ids:xmpfp}*1e6", "{gm:xmsw}*1e6").replace("save all {ids:xmpfp}", "save all {ids:xmsw}")
+    lines = deck(text).splitlines()
+    total = next(line for line in lines if line.startswith("let i_refill_p_ua = "))
+    saved = next(line for line in lines if line.startswith("save all "))
+    assert total.count("nsg13_hv_pmos[gm]") == 21 and total.count(" + ") == 20
+    assert len(saved.split()) == 2 + 21 + 1 and saved.count("[ids]") == 21
+    assert "{" not in total + saved
 
 
-@pytest.mark.parametrize("deck", sorted((ROOT / "benches" / "blocks").glob("*.sp")), ids=lambda path: path.name)
-def test_every_block_bench_takes_a_corner(deck):
-    text = deck.read_text()
-    iref = 7e-6 if crossings.IREF.search(text) else None
-    assert crossings.corner_deck(text, "tt", "h", "c", iref).startswith(f"{text.splitlines()[0]} at tt\n")
+def test_probes_follow_the_instance_of_kerbuf():
+    found = crossings.device_probes(BLOCK, FINGERS, SCHEMATIC, TOP)
+    assert found["xmpfp"].paths == ["xinput.x55", "xinput.x225"]
+    assert found["xmpfp"].width == pytest.approx(20e-6)
+
+
+@pytest.mark.parametrize("broken, words", [
+    (BLOCK.replace(".options", ".lib cornerMOShv.lib mos_tt\n.options"), "'.lib"),
+    (BLOCK.replace(".options", ".temp 27\n.options"), "'.temp"),
+    (BLOCK.replace(".options", ".include ../../build/netlist/input_stage.spice\n.options"), "'.include"),
+    (BLOCK.replace(".options", ".param vdd=3.3\n.options"), "'.param vdd="),
+    (BLOCK.replace(".options", ".param iref=7u\n.options"), "'.param iref="),
+    (BLOCK.replace("{ids:xmpfp}*1e6", "{vgs:xmpfp}*1e6"), "vgs"),
+    (BLOCK.replace("{ids:xmpfp}*1e6", "{ids:xmpq}*1e6"), "no cell that the deck places"),
+    (BLOCK.replace("{ids:xmpfp}*1e6", "{ids:xm1}*1e6"), "no cell that the deck places"),
+    (BLOCK.replace("{ids:xmpfp}*1e6", "{ids:xrfp}*1e6"), "rppd"),
+    (BLOCK.replace("xinput vdd", "X1 vdd"), "need xinput"),
+], ids=["lib", "temp", "include", "vdd", "iref", "quantity", "device", "other_cell", "resistor", "instance"])
+def test_garbled_deck_fails(broken, words):
+    with pytest.raises(crossings.CrossingError, match=words):
+        deck(broken)
+
+
+def test_device_of_wrong_width_fails():
+    cells = FINGERS.replace("\nX225 refill_p refill_gate dp_p", "\n* X225 refill_p refill_gate dp_p")
+    with pytest.raises(netlist.NetlistError, match="total width"):
+        deck(BLOCK, cells=cells)
+
+
+@pytest.mark.parametrize("text, iref", [(BLOCK, None), (BLOCK.replace("{iref}", "7u"), 7e-6)],
+                         ids=["iref_unset", "iref_unused"])
+def test_iref_and_deck_must_agree(text, iref):
+    with pytest.raises(crossings.CrossingError, match="iref"):
+        deck(text, iref=iref)
+
+
+def block_benches():
+    with open(ROOT / "crossings" / "kerbuf_crossings.toml", "rb") as handle:
+        benches = tomllib.load(handle)["bench"]
+    return [bench["command"].split()[4:] for bench in benches]
+
+
+@pytest.mark.parametrize("command", block_benches(), ids=lambda command: command[0])
+def test_every_block_bench_fills_on_the_finger_case(command):
+    path, flags = command[0], command[1:]
+    assert set(flags) <= {"--iref"}
+    text = (ROOT / path).read_text()
+    iref = 7e-6 if "--iref" in flags else None
+    result = deck(text, iref=iref)
+    assert result.startswith(f"{text.splitlines()[0]} at fast_wcs_hot\n.include /run/header.spice\n")
+    assert not crossings.TOKEN.search(result) and "@n.x" in result
+    assert crossings.declared(text)
 
 
 # REFERENCE CURRENT AND BLOCK RUN
 
-def fake_ngspice(monkeypatch, outputs):
+def fake_ngspice(monkeypatch, outputs, schematic="bias_schematic.spice"):
     """Replace ngspice by the given output of each deck name, and keep the decks."""
-    monkeypatch.setattr(trim_bench, "SCHEMATIC", str(CASES / "bias_schematic.spice"))
+    monkeypatch.setattr(stages, "SCHEMATIC", str(CASES / schematic))
     decks = {}
 
     def run(folder, text, name="trim_bench"):
@@ -81,8 +137,8 @@ def test_reference_current_sums_every_finger(monkeypatch, tmp_path):
     iref = crossings.reference_current(str(tmp_path), "h", str(CASES / "bias_extracted.spice"))
     assert iref == pytest.approx(7.03125e-6, rel=1e-6)
     lines = decks["reference"].splitlines()
-    assert "let iref = @n.xbias.x2.nsg13_hv_nmos[ids] + @n.xbias.x3.nsg13_hv_nmos[ids]" \
-           " + @n.xbias.x6.nsg13_hv_nmos[ids] + @n.xbias.x7.nsg13_hv_nmos[ids]" in lines
+    assert "let iref = abs(@n.xbias.x2.nsg13_hv_nmos[ids]) + abs(@n.xbias.x3.nsg13_hv_nmos[ids])" \
+           " + abs(@n.xbias.x6.nsg13_hv_nmos[ids]) + abs(@n.xbias.x7.nsg13_hv_nmos[ids])" in lines
     assert [line for line in lines if line.startswith("etrim")] == [
         "etrim3 trim3 0 vdd 0 1", "etrim2 trim2 0 vdd 0 0", "etrim1 trim1 0 vdd 0 0", "etrim0 trim0 0 vdd 0 0"]
 
@@ -99,43 +155,77 @@ def test_bad_reference_output_fails(monkeypatch, tmp_path, output, words):
         crossings.reference_current(str(tmp_path), "h", str(CASES / "bias_extracted.spice"))
 
 
-def run_block(monkeypatch, tmp_path, log, reference=REFERENCE):
+def run_block(monkeypatch, tmp_path, log, reference=REFERENCE, text=BLOCK, flags=("--iref",)):
     for name, value in (("DIR", tmp_path), ("HEADER", "/run/header.spice"),
-                        ("NETLIST", CASES / "bias_extracted.spice"), ("CORNER", "fast_wcs_hot")):
+                        ("NETLIST", CASES / "stages_fingers.spice"), ("CORNER", "fast_wcs_hot")):
         monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
-    decks = fake_ngspice(monkeypatch, {"reference": reference, "block": log})
-    return crossings.main(["block", str(CASES / "crossings_block.sp")]), decks
+    (tmp_path / "deck.sp").write_text(text)
+    decks = fake_ngspice(monkeypatch, {"reference": reference, "block": log}, "stages_schematic.spice")
+    return crossings.main(["block", str(tmp_path / "deck.sp"), *flags]), decks
 
 
 def test_block_run_prints_its_figures(monkeypatch, tmp_path, capsys):
-    code, decks = run_block(monkeypatch, tmp_path, (CASES / "crossings_block.log").read_text())
+    code, decks = run_block(monkeypatch, tmp_path, BLOCK_LOG)
     assert code == 0
     assert capsys.readouterr().out.splitlines() == [
-        "bias_iref_ua = 7.03125", "vref_v = 1.41237", "i_vdd_ua = 45.23", "vref_v_2 = 1.398"]
-    assert ".param iref=7.03125e-06" in decks["block"].splitlines()
+        "bias_iref_ua = 7.03125", "vref_v = 1.41237", "i_vdd_ua = 45.23", "i_refill_p_ua = 0.1164", "vref_v_2 = 1.398"]
+    lines = decks["block"].splitlines()
+    assert lines[:4] == ["input_stage block bench at fast_wcs_hot", ".include /run/header.spice",
+                         f".include {CASES / 'stages_fingers.spice'}", ".param iref=7.03125e-06"]
+    assert "let iref = abs(@n.xbias.xm1.nsg13_hv_nmos[ids])" in decks["reference"].splitlines()
 
 
-@pytest.mark.parametrize("change", [
-    ("i_vdd_ua = 4.523000e+01\n", "i_vdd_ua = 4.523000e+01\nError: no such vector p_tail_vdsat_v\n"),
-    ("i_vdd_ua = 4.523000e+01\n", "doAnalyses: TRAN:  Timestep too small\n"),
-    ("i_vdd_ua = 4.523000e+01", "i_vdd_ua = 4.52e+0l"),
-    ("i_vdd_ua = 4.523000e+01", "i_vdd_ua = nan"),
-], ids=["error", "timestep", "garbled", "nan"])
-def test_bad_block_log_fails(monkeypatch, tmp_path, capsys, change):
-    log = (CASES / "crossings_block.log").read_text().replace(*change)
+@pytest.mark.parametrize("change, words", [
+    (("i_vdd_ua = 4.523000e+01\n", "i_vdd_ua = 4.523000e+01\nError: no such vector p_tail_vdsat_v\n"), "Error"),
+    (("i_vdd_ua = 4.523000e+01\n", "doAnalyses: TRAN:  Timestep too small\n"), "Timestep"),
+    (("i_vdd_ua = 4.523000e+01", "i_vdd_ua = 4.52e+0l"), "unparsed"),
+    (("i_vdd_ua = 4.523000e+01", "i_vdd_ua = nan"), "unparsed"),
+    (("i_refill_p_ua = 0.1164", "i_refill_p_ua = "), "unparsed"),
+    (("i_refill_p_ua = 0.1164\n", ""), "printed no i_refill_p_ua"),
+    (("vref_v = 1.412370e+00\ni_vdd_ua = 4.523000e+01\n", ""), "printed no i_vdd_ua"),
+    (("i_vdd_ua = 4.523000e+01\n", "i_vdd_ua = 4.523000e+01\nstray_v = inf\n"), "stray_v"),
+], ids=["error", "timestep", "garbled", "nan", "empty_echo", "missing_echo", "missing_print", "undeclared_inf"])
+def test_bad_block_log_fails(monkeypatch, tmp_path, capsys, change, words):
+    log = BLOCK_LOG.replace(*change)
+    assert log != BLOCK_LOG
     assert run_block(monkeypatch, tmp_path, log)[0] == 1
-    assert capsys.readouterr().err.startswith("crossings: ")
+    error = capsys.readouterr().err
+    assert error.startswith("crossings: ") and words in error
 
 
 def test_block_log_without_figures_fails(monkeypatch, tmp_path, capsys):
-    assert run_block(monkeypatch, tmp_path, "Circuit: input_stage block bench\n")[0] == 1
+    text = "\n".join(line for line in BLOCK.splitlines() if not line.startswith(("print", "echo"))) + "\n"
+    assert run_block(monkeypatch, tmp_path, "Circuit: input_stage block bench\n", text=text)[0] == 1
     assert "no figures" in capsys.readouterr().err
 
 
 def test_block_run_with_garbled_reference_fails(monkeypatch, tmp_path, capsys):
-    log = (CASES / "crossings_block.log").read_text()
-    assert run_block(monkeypatch, tmp_path, log, REFERENCE.replace("7.031250000e-06", "7.03l25e-06"))[0] == 1
+    assert run_block(monkeypatch, tmp_path, BLOCK_LOG, REFERENCE.replace("7.031250000e-06", "7.03l25e-06"))[0] == 1
     assert "unparsed" in capsys.readouterr().err
+
+
+def test_block_run_without_its_iref_flag_fails_before_ngspice(monkeypatch, tmp_path, capsys):
+    code, decks = run_block(monkeypatch, tmp_path, BLOCK_LOG, flags=())
+    assert code == 1 and decks == {}
+    assert "--iref" in capsys.readouterr().err
+
+
+def test_declared_figures_of_the_case():
+    assert crossings.declared(BLOCK) == ["vref_v", "i_vdd_ua", "i_refill_p_ua"]
+
+
+@pytest.mark.parametrize("missing", ["deck", "netlist", "corner"])
+def test_block_run_without_an_input_fails(monkeypatch, tmp_path, capsys, missing):
+    for name, value in (("DIR", tmp_path), ("HEADER", "/run/header.spice"),
+                        ("NETLIST", tmp_path / "cells.spice" if missing == "netlist" else CASES / "stages_fingers.spice"),
+                        ("CORNER", "fast_wcs_hot")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    if missing == "corner":
+        monkeypatch.delenv("SIGNOFF_CORNER")
+    deck_path = tmp_path / "absent.sp" if missing == "deck" else CASES / "crossings_block.sp"
+    decks = fake_ngspice(monkeypatch, {"reference": REFERENCE, "block": BLOCK_LOG}, "stages_schematic.spice")
+    assert crossings.main(["block", str(deck_path), "--iref"]) == 1
+    assert decks == {} and capsys.readouterr().err.startswith("crossings: ")
 
 
 # JUDGING A RUN
@@ -212,6 +302,7 @@ def fake_signoff(monkeypatch, tmp_path, runs):
     monkeypatch.setattr(crossings, "AMPLIFIER_BENCHES", ("open_loop", "supply_sweep"))
 
     def run(command, timeout):
+        assert "--schematic" not in command
         bench, corner, folder = command[3], command[5], Path(command[-1])
         if runs[bench, corner] is None:
             raise subprocess.TimeoutExpired(command, timeout)

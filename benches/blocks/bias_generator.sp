@@ -1,19 +1,10 @@
 bias_generator block bench
 
-* CORNER
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param supply=3.3
-
-* netlist built by make from cells/bias_generator.sch; run from benches/blocks with the kit .spiceinit
-.include ../../build/netlist/bias_generator.spice
-
+* signoff gives the corner, vdd and the cell, and kerbuf.crossings the device probes
 .options method=gear reltol=1e-4
 
 * SUPPLY AND TRIM
-vdd vdd 0 dc {supply} pwl(0 0 1u {supply})
+vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 eload vload 0 vdd 0 1
 etrim3 trim3 0 vdd 0 1
 etrim2 trim2 0 vdd 0 0
@@ -54,15 +45,15 @@ set num_threads=1
 * OPERATING POINT, CODE 8
 op
 let supply = v(vdd)
-let iref = @n.xbias.xm1.nsg13_hv_nmos[ids]
-let gm1 = @n.xbias.xm1.nsg13_hv_nmos[gm]
-let im2 = @n.xbias.xm2a.nsg13_hv_nmos[ids] + @n.xbias.xm2b.nsg13_hv_nmos[ids] + @n.xbias.xm2c.nsg13_hv_nmos[ids] + @n.xbias.xm2d.nsg13_hv_nmos[ids]
+let iref = {ids:xm1}
+let gm1 = {gm:xm1}
+let im2 = {ids:xm2a}
 let rs_kohm = v(xbias.rs_top) / im2 / 1000
 let iref_ua = iref * 1e6
 let gm1_us = gm1 * 1e6
 let gm1_rs = gm1 * rs_kohm * 1000
 let gm_over_id = gm1 / iref
-let startup_ua = @n.xbias.xms3.nsg13_hv_pmos[ids] * 1e6
+let startup_ua = {ids:xms3} * 1e6
 let supply_ua = -i(vdd) * 1e6
 let vbn = v(vbn)
 let vbnc = v(xbias.vbnc)
@@ -71,7 +62,7 @@ let vbpc = v(xbias.vbpc)
 let startup_node = v(xbias.startup)
 * a failed op falls back to a transient op and leaves the loop at zero current
 if vbn < 0.3
-  echo "error = operating point not found, vbn is $&vbn"
+  echo "Error: operating point not found, vbn is $&vbn"
 end
 echo "iref_ua = $&iref_ua"
 echo "gm1_us = $&gm1_us"
@@ -122,12 +113,12 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter etrim1 gain = $&bit1
   alter etrim0 gain = $&bit0
   op
-  let value = @n.xbias.xm1.nsg13_hv_nmos[gm] * 1e6
+  let value = {gm:xm1} * 1e6
   echo "gm1_code$code = $&value"
   set gm_list = ( $gm_list $&value )
 end
 * code 15 is still loaded, so rs_seg3 carries the drop of all four switches
-let im2 = @n.xbias.xm2a.nsg13_hv_nmos[ids] + @n.xbias.xm2b.nsg13_hv_nmos[ids] + @n.xbias.xm2c.nsg13_hv_nmos[ids] + @n.xbias.xm2d.nsg13_hv_nmos[ids]
+let im2 = {ids:xm2a}
 let switch_ohm = v(xbias.rs_seg3) / im2
 let switch_pct = 100 * v(xbias.rs_seg3) / v(xbias.rs_top)
 echo "switch_total_ohm = $&switch_ohm"
@@ -159,11 +150,11 @@ alter etrim0 gain = 0
 * SUPPLY CHANGE
 alter vdd dc = 3.0
 op
-let iref_low = @n.xbias.xm1.nsg13_hv_nmos[ids] * 1e6
+let iref_low = {ids:xm1} * 1e6
 set iref_low = "$&iref_low"
 alter vdd dc = 3.6
 op
-let iref_high = @n.xbias.xm1.nsg13_hv_nmos[ids] * 1e6
+let iref_high = {ids:xm1} * 1e6
 let iref_change_pct = 100 * (iref_high / $iref_low - 1)
 echo "iref_3v0_ua = $iref_low"
 echo "iref_3v6_ua = $&iref_high"
@@ -171,9 +162,9 @@ echo "iref_change_pct = $&iref_change_pct"
 alter vdd dc = $supply_value
 
 * START-UP, 1 US RAMP
-save v(vdd) @n.xbias.xm1.nsg13_hv_nmos[ids]
+save v(vdd) {ids:xm1}
 tran 10n 81u uic
-let iref_t = @n.xbias.xm1.nsg13_hv_nmos[ids]
+let iref_t = {ids:xm1}
 meas tran t_three when v(vdd)=3.0 rise=1
 meas tran i_final avg iref_t from=31u to=81u
 let band = abs(iref_t / i_final - 1)
@@ -190,7 +181,7 @@ echo "t99_1us_ramp_us = $&t99_us"
 * START-UP, 1 MS RAMP
 alter @vdd[pwl] = [ 0 0 1m $supply_value ]
 tran 0.1u 1.08m 0 0.1u uic
-let iref_t = @n.xbias.xm1.nsg13_hv_nmos[ids]
+let iref_t = {ids:xm1}
 meas tran t_three when v(vdd)=3.0 rise=1
 meas tran i_final avg iref_t from=1.03m to=1.08m
 let band = abs(iref_t / i_final - 1)

@@ -1,16 +1,6 @@
 input_stage block bench
 
-* xschem netlist of cells/input_stage.sch, edit the path to match the local netlist
-.include ../../build/netlist/input_stage.spice
-
-* CORNER
-* slow_hot is mos_ss, res_wcs, cap_wcs, vdd=3.0 and temp=105. slow_cold is the same at temp=-40.
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.param vdd=3.3
-.param iref=7u
-.temp 27
+* signoff gives the corner, vdd and the cell, and kerbuf.crossings iref and the device probes
 .options method=gear reltol=1e-4
 * At slow_cold the idle steering mirror and NMOS tail carry only femtoamps and the op falls back to a
 * transient op. A 1 TOhm shunt on every node lets the op converge and leaves the printed figures unchanged.
@@ -37,7 +27,7 @@ Vdnn dn_n 0 {vdd-0.4}
 Vdpp dp_p 0 0.4
 Vdpn dp_n 0 0.4
 
-X1 vdd 0 inp inn isnk_in isrc_in dn_p dn_n dp_p dp_n input_stage
+xinput vdd 0 inp inn isnk_in isrc_in dn_p dn_n dp_p dp_n input_stage
 
 * Differential output current into 1 kOhm, for the noise analysis only
 Hsum sum 0 poly(4) Vdnp Vdnn Vdpp Vdpn 0 -1k 1k -1k 1k
@@ -51,8 +41,8 @@ let vdd_v = v(vdd)
 set vdd_s = $&vdd_v
 let vref_v = v(isrc_in)
 let v_isnk_in = v(isnk_in)
-let v_tail_p = v(x1.tail_p)
-let v_tail_n = v(x1.tail_n)
+let v_tail_p = v(xinput.tail_p)
+let v_tail_n = v(xinput.tail_n)
 let i_vdd_ua = -i(Vsup)*1e6
 let i_isrc_ua = -i(Vline)*1e6
 let i_dn_p_ua = -i(Vdnp)*1e6
@@ -60,8 +50,8 @@ let i_dn_n_ua = -i(Vdnn)*1e6
 let i_dp_p_ua = i(Vdpp)*1e6
 let i_dp_n_ua = i(Vdpn)*1e6
 let i_supply_ua = i_vdd_ua + i_isrc_ua + i_dn_p_ua + i_dn_n_ua
-let i_refill_p_ua = abs(@n.x1.xmpfp.nsg13_hv_pmos[ids])*1e6
-let i_refill_n_ua = abs(@n.x1.xmpfn.nsg13_hv_pmos[ids])*1e6
+let i_refill_p_ua = {ids:xmpfp}*1e6
+let i_refill_n_ua = {ids:xmpfn}*1e6
 echo "MID-SUPPLY"
 print vref_v v_isnk_in v_tail_p v_tail_n
 print i_vdd_ua i_isrc_ua i_supply_ua
@@ -79,24 +69,24 @@ print noise_freq noise_100k_nv
 * Each tail, switch and mirror device is checked where it carries the full steered current
 alter Vcm dc = 0.3
 op
-let p_tail_vdsat_v = abs(@n.x1.xmpt1.nsg13_hv_pmos[vdss])
-let p_pair_gm_over_id = @n.x1.xmpp.nsg13_hv_pmos[gm] / abs(@n.x1.xmpp.nsg13_hv_pmos[ids])
-let p_pair_id_ua = abs(@n.x1.xmpp.nsg13_hv_pmos[ids])*1e6
+let p_tail_vdsat_v = abs({vdss:xmpt1})
+let p_pair_gm_over_id = {gm:xmpp} / {ids:xmpp}
+let p_pair_id_ua = {ids:xmpp}*1e6
 echo "VCM 0.3 V"
 print p_tail_vdsat_v p_pair_gm_over_id p_pair_id_ua
 alter Vcm dc = $vdd_s - 0.3
 op
-let switch_vdsat_v = abs(@n.x1.xmsw.nsg13_hv_pmos[vdss])
-let mirror_in_vdsat_v = @n.x1.xmnd1.nsg13_hv_nmos[vdss]
-let mirror_out_vdsat_v = @n.x1.xmnt1.nsg13_hv_nmos[vdss]
-let n_pair_gm_over_id = @n.x1.xmnp.nsg13_hv_nmos[gm] / abs(@n.x1.xmnp.nsg13_hv_nmos[ids])
-let n_pair_id_ua = abs(@n.x1.xmnp.nsg13_hv_nmos[ids])*1e6
+let switch_vdsat_v = abs({vdss:xmsw})
+let mirror_in_vdsat_v = {vdss:xmnd1}
+let mirror_out_vdsat_v = {vdss:xmnt1}
+let n_pair_gm_over_id = {gm:xmnp} / {ids:xmnp}
+let n_pair_id_ua = {ids:xmnp}*1e6
 echo "VCM VDD-0.3 V"
 print switch_vdsat_v mirror_in_vdsat_v mirror_out_vdsat_v n_pair_gm_over_id n_pair_id_ua
 
 * GM SWEEP
 * Inner sweep is Vcm, so the first half of each vector has vid = -0.5 mV and the second half +0.5 mV
-save all @n.x1.xmsw.nsg13_hv_pmos[ids] @n.x1.xmpp.nsg13_hv_pmos[ids] @n.x1.xmpn.nsg13_hv_pmos[ids]
+save all {ids:xmsw} {ids:xmpp} {ids:xmpn}
 alter Vid dc = 0
 dc Vcm 0 $vdd_s 0.01 Vid -0.5m 0.5m 1m
 let n = length(v(cm))/2
@@ -108,10 +98,13 @@ let gm_n = (dn_diff[n,last] - dn_diff[0,n-1]) / 1m
 let gm_p = (dp_diff[n,last] - dp_diff[0,n-1]) / 1m
 let gm_t = (gm_n + gm_p)*1e6
 * the bottom folding nodes also carry the refill current, so the pair current is read from the pair
-let i_p_pair = abs(@n.x1.xmpp.nsg13_hv_pmos[ids])[n,last] + abs(@n.x1.xmpn.nsg13_hv_pmos[ids])[n,last]
+let id_pp = {ids:xmpp}
+let id_pn = {ids:xmpn}
+let i_p_pair = id_pp[n,last] + id_pn[n,last]
 let i_bottom = vdpp#branch[n,last] + vdpn#branch[n,last]
 let i_n_pair = -vdnp#branch[n,last] - vdnn#branch[n,last]
-let i_switch = abs(@n.x1.xmsw.nsg13_hv_pmos[ids])[n,last]
+let id_switch = {ids:xmsw}
+let i_switch = id_switch[n,last]
 let share_switch = i_switch / (i_switch + i_p_pair)
 let i_supply = -vsup#branch[n,last] - vline#branch[n,last] + i_n_pair
 
@@ -178,11 +171,11 @@ print bottom_min_ua bottom_max_ua
 * Switch gate pinned at vss, so the NMOS pair carries the steered tail at every common mode
 alter Rforce = 1
 alter Vforce dc = 0
-save all @n.x1.xmnt1.nsg13_hv_nmos[vds] @n.x1.xmnt1.nsg13_hv_nmos[vdss] @n.x1.xmpt1.nsg13_hv_pmos[vds] @n.x1.xmpt1.nsg13_hv_pmos[vdss]
+save all {vds:xmnt1} {vdss:xmnt1} {vds:xmpt1} {vdss:xmpt1}
 dc Vcm 0 $vdd_s 0.01
 let vcm = v(cm)
 let n = length(vcm)
-let n_tail_margin = @n.x1.xmnt1.nsg13_hv_nmos[vds] - @n.x1.xmnt1.nsg13_hv_nmos[vdss]
+let n_tail_margin = {vds:xmnt1} - {vdss:xmnt1}
 let window_low_v = 0
 let j = 1
 while j < n
@@ -198,7 +191,7 @@ alter Vforce dc = $vdd_s
 dc Vcm 0 $vdd_s 0.01
 let vcm = v(cm)
 let n = length(vcm)
-let p_tail_margin = abs(@n.x1.xmpt1.nsg13_hv_pmos[vds]) - abs(@n.x1.xmpt1.nsg13_hv_pmos[vdss])
+let p_tail_margin = abs({vds:xmpt1}) - abs({vdss:xmpt1})
 let window_high_v = 0
 let j = 1
 while j < n

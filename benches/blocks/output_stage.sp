@@ -1,20 +1,7 @@
 output_stage block bench
 
-* netlist built by make from cells/output_stage.sch; run from benches/blocks with the kit .spiceinit
-.include ../../build/netlist/output_stage.spice
-
-* CORNER
-* slow_cold: mos_ss res_wcs cap_wcs, supply=3.0, temp=-40, iref=5u
-* slow_hot: mos_ss res_wcs cap_wcs, supply=3.0, temp=105, iref=10u
-* fast_cold: mos_ff res_bcs cap_bcs, supply=3.6, temp=-40, iref=5u
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.param supply=3.3
-.param iref=7u
-.temp 27
-
-.param mid={supply/2}
+* signoff gives the corner, vdd and the cell, and kerbuf.crossings iref and the device probes
+.param mid={vdd/2}
 .param feedback=1
 .param drive=0
 .param idn=12u
@@ -25,7 +12,7 @@ output_stage block bench
 .options method=gear reltol=1e-4
 
 * SUPPLY AND BIAS LINES
-vdd vdd 0 {supply}
+vdd vdd 0 {vdd}
 vss vss 0 0
 vmid mid 0 {mid}
 isnk_sum isnk_sum 0 {iref}
@@ -61,7 +48,7 @@ cbreak inn 0 10
 rload out mid 2k
 cload out 0 50p
 
-x1 vdd vss dn_p dn_n dp_p dp_n out isnk_sum isrc_sum isnk_casc isrc_casc isnk_ab isrc_ab output_stage
+xoutput vdd vss dn_p dn_n dp_p dp_n out isnk_sum isrc_sum isnk_casc isrc_casc isnk_ab isrc_ab output_stage
 
 .control
 set num_threads=1
@@ -69,9 +56,9 @@ set num_threads=1
 * OPERATING POINT, BOTH PAIRS ON
 op
 let idd_ua = -i(vdd)*1e6
-let iq_out_ua = @n.x1.xmon.nsg13_hv_nmos[ids]*1e6
+let iq_out_ua = {ids:xmon}*1e6
 let out_offset_mv = (v(out)-v(mid))*1e3
-let gm_out_ms = (@n.x1.xmop.nsg13_hv_pmos[gm]+@n.x1.xmon.nsg13_hv_nmos[gm])*1e3
+let gm_out_ms = ({gm:xmop}+{gm:xmon})*1e3
 let top_fold_drop_mv = (v(vdd)-v(dn_p))*1e3
 let bottom_fold_mv = v(dp_p)*1e3
 print idd_ua iq_out_ua out_offset_mv gm_out_ms top_fold_drop_mv bottom_fold_mv
@@ -101,7 +88,7 @@ alterparam refill=0
 alterparam gmp=200u
 reset
 op
-let iq_low_cm_ua = @n.x1.xmon.nsg13_hv_nmos[ids]*1e6
+let iq_low_cm_ua = {ids:xmon}*1e6
 print iq_low_cm_ua
 ac dec 20 1 1g
 let gain = db(v(out))
@@ -121,7 +108,7 @@ alterparam refill=24.5u
 alterparam gmp=0
 reset
 op
-let iq_high_cm_ua = @n.x1.xmon.nsg13_hv_nmos[ids]*1e6
+let iq_high_cm_ua = {ids:xmon}*1e6
 print iq_high_cm_ua
 ac dec 20 1 1g
 let gain = db(v(out))

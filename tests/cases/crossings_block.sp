@@ -1,15 +1,6 @@
 input_stage block bench
 
-* xschem netlist of cells/input_stage.sch
-.include ../../build/netlist/input_stage.spice
-
-* CORNER
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.param vdd=3.3
-.param iref=7u
-.temp 27
+* hand-written case: a short block deck with the device tokens of benches/blocks
 .options method=gear reltol=1e-4
 
 * SUPPLY AND BIAS LINES
@@ -25,13 +16,21 @@ Vdnn dn_n 0 {vdd-0.4}
 Vdpp dp_p 0 0.4
 Vdpn dp_n 0 0.4
 
-X1 vdd 0 inp inn isnk_in isrc_in dn_p dn_n dp_p dp_n input_stage
+xinput vdd 0 inp inn isnk_in isrc_in dn_p dn_n dp_p dp_n input_stage
 
 .control
 set num_threads=1
 op
 let vref_v = v(isrc_in)
 let i_vdd_ua = -i(Vsup)*1e6
+let i_refill_p_ua = {ids:xmpfp}*1e6
+let refill_gm_over_id = {gm:xmpfp} / {ids:xmpfp}
+let mirror_out_vdsat_v = {vdss:xmnt1}
 print vref_v i_vdd_ua
+echo "i_refill_p_ua = $&i_refill_p_ua"
+save all {ids:xmpfp} {vds:xmnt1}
+alter Vcm dc = 1
+op
+print vref_v
 .endc
 .end
