@@ -101,7 +101,7 @@ signoff: netlists layout merged
 	    cat build/signoff/$$name/spec/table.md || exit 1; \
 	done
 
-# outside CI: block benches and five amplifier benches at the six crossing corners, at most
+# outside CI: block benches and six amplifier benches at the six crossing corners, at most
 # JOBS runs at once (up to 4)
 JOBS ?= 4
 

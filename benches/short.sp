@@ -54,11 +54,13 @@ set top = "$&top"
 * short to vss, release, short to vdd, release, end of run, step of the held shorts
 echo "3e-6 13e-6 23e-6 26e-6 36e-6 46e-6 0.5e-6" > short.times
 
-tran 10n 46u 0 10n
+* steps of at most 5 ns: at 10 ns one mismatch sample at slow_cold stalled the solver
+* after the first release
+tran 10n 46u 0 5n
 wrdata short.dat v(inp) v(out) i(vsupply) i(vlow) i(vhigh)
 alterparam shorted=0
 reset
-tran 10n 46u 0 10n
+tran 10n 46u 0 5n
 wrdata short_reference.dat v(inp) v(out) i(vsupply) i(vlow) i(vhigh)
 
 * the step in each held short, at a time step of 0.1 ns

@@ -13,7 +13,8 @@ supply. A tester trims the resistor once, at 27 C and 3.3 V, through four static
   currents constant.
 - Output stage: folded-cascode summing circuit, floating class-AB control of a common-
   source output pair, and Miller compensation (3.2 pF with a 2.9 kOhm nulling resistor on
-  each output device).
+  each output device). A current limit on each output device holds a short to either
+  rail between 5.7 and 12.1 mA.
 - Bias generator: cascoded beta multiplier with start-up circuit, a 4-bit trim of R_S and a
   gm monitor for the tester.
 
@@ -27,7 +28,7 @@ vdd        supply     3.0 to 3.6 V
 vss        supply     ground
 inp        input      non-inverting input
 inn        input      inverting input; tie to out for unity gain
-out        output     buffer output
+out        output     buffer output, current limited in a short to either rail
 trim3..0   input      R_S trim code, static levels at vss or vdd; trim3 is the MSB
 vbn        test       M1's gate and drain, read by the tester only; leave open in use
 gm_gate    test       gate of the gm monitor; tie to vss in use
@@ -57,7 +58,7 @@ Electrical characteristics
 Minimum and maximum are over the five corners (tt; ss with wcs passives at 3.0 V and
 -40 C or 105 C; ff with bcs passives at 3.6 V and -40 C or 105 C); typical is tt at 3.3 V
 and 27 C. Every figure comes from the ``signoff run`` inside .ci/run on a clean clone of
-commit fe12263 (6 min 19 s on 8 cores). The last column names the bench and the source
+commit CIHASH (CITIME on 8 cores). The last column names the bench and the source
 of the figure: E for the amplifier with its three drawn blocks extracted (the parallel
 fingers of each extraction merged), L for the extracted bias generator alone, S for the
 extracted stage alone, M for the model. The amplifier benches run at code 8 and at the
@@ -102,8 +103,8 @@ code that the trim procedure picks, and the worse figure is given.
    * - Model against transistors
      - noise at 100 kHz, mid-supply, magnitude of the ratio
      - 0.0001
-     - 0.0013
-     - 0.0013
+     - 0.0014
+     - 0.0014
      - dB
      - at most 1.5
      - model, M
@@ -117,41 +118,41 @@ code that the trim procedure picks, and the worse figure is given.
      - input_stage_noise, S
    * - Open-loop gain
      - 1 Hz, worst of six common-mode points
-     - 91.8
-     - 97.4
-     - 99.0
+     - 91.0
+     - 97.6
+     - 99.9
      - dB
      - at least 72
      - open_loop, E
    * - Unity-gain frequency
      - open loop, worst common mode
-     - 7.93
-     - 9.63
-     - 9.90
+     - 7.82
+     - 9.66
+     - 9.81
      - MHz
      - at least 5
      - open_loop, E
    * - Phase margin
      - open loop, worst common mode, phase read from its value at 1 Hz
-     - 65.8
-     - 73.9
-     - 80.3
+     - 68.3
+     - 75.8
+     - 81.8
      - deg
      - at least 55
      - open_loop, E
    * - Open-loop phase at 1 Hz
      - distance from 0 deg, worst of six common-mode points
-     - 0.38
-     - 0.84
-     - 1.51
+     - 0.40
+     - 0.92
+     - 1.64
      - deg
      - at most 45 (own row)
      - open_loop, E
    * - Net conductance at the output stage's gate nodes
      - 1 Hz, mid-supply, the smaller of the two nodes
-     - 39.5
-     - 50.0
-     - 85.0
+     - 23.9
+     - 32.7
+     - 70.3
      - nS
      - at least 0 (own row)
      - gate_conductance, E
@@ -174,7 +175,7 @@ code that the trim procedure picks, and the worse figure is given.
    * - Input offset sigma before trim
      - 30 mismatch samples, tt
      - 
-     - 0.88
+     - 0.84
      - 
      - mV
      - at most 1.5 (stretch)
@@ -191,7 +192,7 @@ code that the trim procedure picks, and the worse figure is given.
      - rated load, slow_cold only
      - 
      - 
-     - 18.7
+     - 19.0
      - mV
      - at most 150 (stretch)
      - swing, E
@@ -199,14 +200,14 @@ code that the trim procedure picks, and the worse figure is given.
      - rated load, slow_cold only
      - 
      - 
-     - 5.8
+     - 6.4
      - mV
      - at most 150 (stretch)
      - swing, E
    * - Power
      - input at mid-supply, rated load, tt only
      - 
-     - 2.41
+     - 2.95
      - 
      - mW
      - at most 5
@@ -214,7 +215,7 @@ code that the trim procedure picks, and the worse figure is given.
    * - Power, output stage alone
      - output at mid-supply, rated load, tt only
      - 
-     - 1.80
+     - 2.35
      - 
      - mW
      - at most 5
@@ -284,6 +285,49 @@ code that the trim procedure picks, and the worse figure is given.
      - at most 20
      - startup_slow, E
 
+Output current limit
+--------------------
+
+Each output device has its own current limit, so out survives a short to either rail
+with its input driven to the other rail. The figures come from the short bench with the
+load removed, out through 1 Ohm to the rail, read over the last 1 us of a 10 us short, in
+the same signoff run as the table above (E). Both codes are given where the trim picks
+another code than 8.
+
+=========  ====  =================  =================  ==================  =============
+corner     code  sourced into a     sunk from a        power in the chip,  recovery (us)
+                 short to vss (mA)  short to vdd (mA)  worse short (mW)
+=========  ====  =================  =================  ==================  =============
+tt         8     7.45               7.19               26.1                0.81
+slow_cold  8     6.52               5.68               20.6                0.93
+slow_cold  12    6.93               6.10               21.9                0.78
+slow_hot   8     7.64               6.81               24.2                0.62
+slow_hot   12    8.05               7.46               25.6                0.54
+fast_cold  8     7.41               12.08              45.1                0.95
+fast_cold  3     6.90               9.65               36.1                1.15
+fast_hot   8     8.96               10.82              41.1                0.64
+fast_hot   3     8.23               9.53               36.2                0.77
+=========  ====  =================  =================  ==================  =============
+
+The limits of the project's own rows are at most 15 mA and at least 2.5 mA at every
+corner and code. The power is the supply current times vdd, plus the sunk current times
+vdd in a short to vdd. The recovery is the time from the release of a short until out
+stays within 1 mV of where it settles with no short, the worse of the two releases
+(limit 5 us). A 100 mV step of the shorting source, with a 1 ns edge, sends the current
+back to its limited value without swinging past it at any corner (limit 25%). Without the
+limit the same shorts drew 41 to 104 mA sourced and 59 to 121 mA sunk. The limit acts
+over the whole output range, not only at the rails:
+
+.. image:: curve_short.png
+
+Output current against out with the input at vdd - 0.3 V (sourcing) and at 0.3 V
+(sinking), the shorting source swept from rail to rail through 1 Ohm, at the code that
+the trim picks at each corner (``make curves``, the same runs as the typical curves). The current changes sign where out passes the input. The dashed lines
+are the limits of 2.5 and 15 mA.
+
+Mismatch moves the limit with a sigma of 2.5 to 3.2% (30 samples at slow_cold and at
+fast_hot, a run outside CI, design notes).
+
 Trim procedure
 --------------
 
@@ -298,8 +342,9 @@ Typical curves
 --------------
 
 The curves are drawn by kerbuf/curves.py (``make curves``) from ``signoff sim`` runs of
-the project's benches on commit 9760353, with the three drawn blocks extracted and their
-fingers merged. They are simulations, not measurements.
+the project's benches on the circuit of commit 620f05c, with the three drawn blocks
+extracted and their fingers merged. They are simulations, not measurements. The curve of
+the output current limit is under Output current limit.
 
 .. image:: curve_open_loop.png
 
@@ -331,7 +376,7 @@ Macro
 
 .. image:: kerbuf_layout.png
 
-The macro is 974 um wide and 116.5 um high (0.1135 mm2). The bias generator, the input
+The macro is 1050.5 um wide and 116.5 um high (0.1224 mm2). The bias generator, the input
 stage and the output stage stand in one row from left to right inside a substrate tie
 ring, with a second ring around the output stage. vss and vdd run as 8 um Metal3 straps
 along the bottom and the top edge and are pinned at both side edges. Every pin lies on
@@ -345,7 +390,7 @@ vdd         left    Metal3  y = 112.14, also on the right    8
 vss         left    Metal3  y = 4.62, also on the right      8
 inp         bottom  Metal4  x = 530.40                       0.3
 inn         bottom  Metal4  x = 531.36                       0.3
-out         right   Metal3  y = 37.80                        8
+out         right   Metal3  y = 17.20                        8
 trim3       left    Metal3  y = 75.60                        0.38
 trim2       left    Metal3  y = 76.44                        0.38
 trim1       left    Metal3  y = 77.28                        0.38
@@ -356,7 +401,8 @@ gm_drain    left    Metal3  y = 15.54                        0.38
 ==========  ======  ======  ===============================  ==========
 
 The supply straps and the out pad are 8 um wide, good for 16 mA by the kit's current-density
-rule. The output stage's own paths are sized for 6 mA (design notes). Views of the macro:
+rule, and every path of out, vdd and vss inside the output stage carries the 15 mA top of
+the current limit's window (design notes). Views of the macro:
 
 - GDS: build/gds/kerbuf.gds, built by ``make layout`` from layout/kerbuf.tcl and the
   three block scripts. It is not committed.
@@ -370,9 +416,9 @@ rule. The output stage's own paths are sized for 6 mA (design notes). Views of t
 - xschem symbol: cells/kerbuf.sym.
 - Verilog stub of the ports, for integrators: verilog/kerbuf.v.
 
-The macro passes the kit's DRC deck and LVS (119 devices and 12 ports). The blocks pass
+The macro passes the kit's DRC deck and LVS (140 devices and 12 ports). The blocks pass
 on their own too: the bias generator with its trim array (392 um by 98.5 um), the input
-stage (210 um by 79.6 um) and the output stage (325.5 um by 68 um). The amplifier figures
+stage (210 um by 79.6 um) and the output stage with its current limit (402 um by 68 um). The amplifier figures
 above simulate the three extracted blocks. The stability row is also judged on the
 extracted macro as a whole (the amplifier's open_loop deck, codes 8 and trimmed, the
 tester's readings for the trim taken through the macro's own pins):
@@ -380,19 +426,18 @@ tester's readings for the trim taken through the macro's own pins):
 =========  ==========  ========
 Corner     UGF (MHz)   PM (deg)
 =========  ==========  ========
-tt         9.63        73.9
-slow_cold  8.48        78.5
-slow_hot   7.93        80.3
-fast_cold  9.90        65.7
-fast_hot   9.72        68.1
+tt         9.66        75.8
+slow_cold  8.39        81.8
+slow_hot   7.82        81.3
+fast_cold  9.81        68.2
+fast_hot   9.74        68.9
 =========  ==========  ========
 
-The limits are at least 5 MHz and 55 deg. The phase at 1 Hz lies within 1.51 deg of 0 at
+The limits are at least 5 MHz and 55 deg. The phase at 1 Hz lies within 1.64 deg of 0 at
 every corner.
 
 Not characterised
 -----------------
 
-Power-supply and common-mode rejection, distortion, slew rate and output current limits
-have not been simulated. The offset figure is a mismatch sigma before trim over 30 samples
+Power-supply and common-mode rejection, distortion and slew rate have not been simulated. The offset figure is a mismatch sigma before trim over 30 samples
 at tt; the trim does not reduce the input offset.

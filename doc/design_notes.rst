@@ -2,9 +2,12 @@ Design notes
 ============
 
 Every figure below names the run that made it and says which blocks in it were
-schematics and which were extracted layouts. "Block bench" is the plain deck of that
-block in benches/blocks, run with ngspice from that folder with the kit's .spiceinit
-copied there; "signoff sim" is ``signoff sim signoff/kerbuf.toml BENCH --corner C`` on the
+schematics and which were extracted layouts. "Block bench" is the deck of that block in
+benches/blocks. Until the current limit it was a plain deck run with ngspice on the
+schematic, and every block-bench figure in the sections before "Output current limit"
+comes from such a run. Since then it runs through ``signoff sim
+crossings/kerbuf_crossings.toml BENCH --corner C`` on the extracted block (section
+"Crossings"). "signoff sim" is ``signoff sim signoff/kerbuf.toml BENCH --corner C`` on the
 whole amplifier. Since the bias generator's layout landed, signoff sim simulates the
 extracted bias generator unless ``--schematic`` is given, and since the two stages were
 drawn it simulates all three blocks extracted, with their fingers merged.
@@ -673,41 +676,75 @@ clean clone of commit c01e192 (extracted bias generator, schematic stages): at s
 code 12; at fast_cold 99.43 dB, 11.20 MHz and 65.4 deg at code 8, and 97.74 dB, 9.80 MHz
 and 65.3 deg at code 3.
 
+Step settling against the input
+-------------------------------
+
+kerbuf/settle.py used to time each step to the output's own final value, the mean of the
+segment's last 20%, so an output stuck at mid-supply or one that settled 50 mV from its
+input read as settled (a dead output gave 0 us). Each step is now timed to a +-10 mV band
+around the source's level in its segment, and the bench gives no figure unless the
+output's final value lies within 10 mV of that level and the source holds flat after its
+10 ns edge, which also rejects a record with the source and out columns swapped. At tt
+the step bench gave 0.3927 us by both rules, since the output ends within microvolts of
+its input (signoff sim at tt on the extracted blocks before the current limit).
+
 Crossings
 ---------
 
-``make crossings`` ran each block bench and the amplifier's open_loop, gate_conductance,
-supply_sweep, startup_fast and step once at six crossing corners, one bench at one corner
-a run, with no mismatch samples (``make crossings JOBS=4`` on commit d86d0a1, 3 min 23 s;
-its table is build/crossings/results.md). The block benches ran on the schematics; the
-amplifier benches on the three drawn blocks, extracted with their fingers merged. Every
-run gave its figures, and no row is missed. The worse of code 8 and the trimmed code:
+The block benches at the crossings run on the extracted leaves with their fingers merged
+(build/merged), as the amplifier benches do. Each deck in benches/blocks holds only its
+circuit and its measurements. signoff gives it the corner's models, temperature,
+``.param vdd`` and the cells, and ``kerbuf.crossings block`` puts signoff's header and
+cells first. A deck names stage devices by their schematic names in tokens such as
+``{ids:xm1}`` and ``{vdss:xmpt1}``. kerbuf/stages.py finds them by their connections,
+checks them against the schematic's width and length and sums their fingers. The input
+and output stage benches take their bias current from the bias generator's M1 at the same
+corner. A run fails if the deck keeps its own corner lines, or if a figure it prints is
+missing or not a number. No block bench stays on a schematic: every inner net that the
+decks read keeps its name in the merged extraction. At slow_cold_typical, before the
+current limit, the extracted bias generator and input stage gave the schematic's figures
+apart from the bias generator's start-up (t99 after a 1 us ramp 3.29 us against
+3.04 us), and the output stage a gain of 100.18 dB against 100.45 dB and a phase margin
+of 84.9 deg against 84.2 deg (one signoff sim of each bench at that corner, with and
+without ``--schematic``). A block bench runs alone by ``signoff sim
+crossings/kerbuf_crossings.toml BENCH --corner C``, with ``--schematic`` for the schematic.
 
-==================  =====================  ======  =====  =====  =====  ======  ======  ======  ======
-crossing            process, passives,     gain    UGF    PM     phase  gate    Iref    t99,    step
-                    supply, temperature    dB      MHz    deg    1 Hz   nS      change  1 us    us
-                                                                 deg                    us
-==================  =====================  ======  =====  =====  =====  ======  ======  ======  ======
-slow_cold_typical   ss, typical, 3.0, -40  98.8    10.00  73.2   1.14   47.6    0.032%  3.61    0.42
-fast_hot_3v0        ff, typical, 3.0, 105  93.1    9.27   74.7   0.44   92.8    0.117%  3.19    0.32
-slow_bcs_cold       ss, bcs, 3.0, -40      97.1    10.68  67.0   0.83   55.0    0.028%  3.59    0.38
-slow_bcs_hot        ss, bcs, 3.0, 105      92.6    10.01  69.4   0.59   50.7    0.049%  3.41    0.28
-fast_wcs_cold       ff, wcs, 3.6, -40      99.6    8.03   78.1   1.57   44.5    0.072%  3.59    0.64
-fast_wcs_hot        ff, wcs, 3.6, 105      93.2    7.87   79.5   0.58   71.3    0.137%  3.46    0.42
-==================  =====================  ======  =====  =====  =====  ======  ======  ======  ======
+``make crossings JOBS=3`` on the circuit of commit 620f05c (about 11 min, while other runs
+shared the machine; its table is build/crossings/results.md) ran each block bench and the
+amplifier's open_loop, gate_conductance, supply_sweep, startup_fast, step and short once
+at six crossing corners, one bench at one corner a run, with no mismatch samples, all on
+the three extracted blocks with their fingers merged. Every run gave its figures, and no row
+is missed. The worse of code 8 and the trimmed code:
+
+==================  =====================  =====  =====  =====  =====  =====  ======  =====  =====  ===========  ========
+crossing            process, passives,     gain   UGF    PM     phase  gate   Iref    t99,   step   short,       recovery
+                    supply, temperature    dB     MHz    deg    1 Hz   nS     change  1 us   us     largest and  us
+                                                                deg                   us            smallest mA
+==================  =====================  =====  =====  =====  =====  =====  ======  =====  =====  ===========  ========
+slow_cold_typical   ss, typical, 3.0, -40  99.8   9.77   76.7   1.28   28.0   0.032%  3.61   0.42   7.54, 6.38   0.74
+fast_hot_3v0        ff, typical, 3.0, 105  92.4   9.30   75.8   0.47   76.4   0.117%  3.19   0.32   7.87, 7.32   0.58
+slow_bcs_cold       ss, bcs, 3.0, -40      98.1   10.48  70.6   1.01   33.3   0.028%  3.59   0.38   8.59, 6.80   0.67
+slow_bcs_hot        ss, bcs, 3.0, 105      92.5   9.76   70.6   0.68   39.9   0.049%  3.41   0.28   9.63, 8.20   0.44
+fast_wcs_cold       ff, wcs, 3.6, -40      100.3  7.92   79.8   1.40   21.3   0.072%  3.59   0.64   8.31, 5.62   1.52
+fast_wcs_hot        ff, wcs, 3.6, 105      91.9   7.89   80.1   0.57   58.3   0.137%  3.46   0.43   8.79, 6.69   0.98
+==================  =====================  =====  =====  =====  =====  =====  ======  =====  =====  ===========  ========
 
 The phase at 1 Hz is the worst over the six common-mode points of open_loop, and "gate"
 is the smaller net conductance of the two gate nodes (row inner_loop_conductance). The
-earlier run on commit ae0f80a, with the stages as schematics and before the inner loop
-was repaired, gave gains of 91.2 to 99.9 dB with its phase wrapped and no phase figure.
+short's overshoot is 0.23% at most (slow_bcs_cold). The crossings keep the limit between
+5.62 and 9.63 mA, inside the five corners' 5.68 to 12.08 mA, because the sink limit's
+largest term, MON's current at 3.6 V, needs the ff process at 3.6 V and bcs passives
+together, and no crossing has both.
 
-The trim picks code 4 with ss and bcs passives and code 11 with ff and wcs passives.
-Two aims of the architecture, which are not rows of the specification, are just passed at
-the crossings (bias generator block bench, schematic): the largest trim step is 2.835%
-with ss and bcs passives at -40 C (aim 2.8%, residual 1.42%), and the four switches'
-on-resistance is 0.401% of R_S with ss and bcs passives at 105 C (aim 0.4%). Both stay as
-they are. The input stage's gm spread is 18.5% to 29.2% over the six crossings (input
-stage block bench).
+The trim picks code 9 at slow_cold_typical, 8 at fast_hot_3v0, 4 with ss and bcs
+passives and 11 with ff and wcs passives. Two aims of the architecture, which are not
+rows of the specification, are just passed at the crossings (bias generator block
+bench): the largest trim step is 2.835% with ss and bcs passives at -40 C (aim 2.8%,
+residual 1.42%), and the four switches' on-resistance is 0.401% of R_S with ss and bcs
+passives at 105 C (aim 0.4%). Both stay as they are. The input stage's gm spread is
+18.5% to 29.2% over the six crossings (input stage block bench). These three figures are
+the same as on the schematics in the earlier run on commit d86d0a1. That run and the one
+on commit ae0f80a, before the inner loop was repaired, are in the history of this file.
 
 Stage devices found by their connections (M1)
 ---------------------------------------------
@@ -930,7 +967,8 @@ Output stage layout
 
 layout/output_stage.tcl draws the stage with the placement procedures of layout/place.tcl,
 as the bias generator is drawn. ``make layout`` writes build/gds/output_stage.gds. The
-cell is 325.5 um by 68.0 um (22,212 um2 as signoff measures it).
+cell is 402.0 um by 68.0 um (27,432 um2 as signoff measures it) since the current limit
+was added. It was 325.5 um by 68.0 um before.
 
 Floorplan, from left to right:
 
@@ -947,9 +985,14 @@ Floorplan, from left to right:
   the class-AB devices and the output pair. Their Metal5 bottom plates are joined and
   taken to out. RZP stands at the left of CMP and RZN at the right of CMN, and each top
   plate comes down to Metal3 through a TopMetal1 tab and a via stack beside its plate.
-- The output pair inside a substrate tie ring: MON at the bottom with D1N beside it, MOP
-  at the top with D1P beside it in the same well. vss and vdd run as rails along the
-  bottom and top edges over the pair, and out leaves on the right edge on Metal4.
+- The current limit (section "Output current limit"): RSP and RSN as one array of
+  straight 60 um strips, RLN as four 15 um strips above RBL and RBR, and four short rows
+  (the mirrors MN1 to MN3 with MBD and MBN, MLN with MTN and MTND, MTP and MTPD each in a
+  well on its own source with MBP and MBQ, MLP with MP1 to MP3).
+- The output pair inside a substrate tie ring: MON at the bottom with D1N and the copy MSN
+  beside it, MOP at the top with D1P and the copy MSP beside it in the same well, each
+  single finger between dummies. vss and vdd run as plates under and over the pair, and
+  out leaves on the right edge on Metal4.
 
 Each n-well tie is on its well's net (gate_p, ab_p_mid, vdd elsewhere). The kit's Magic
 generator limits cap_cmim to 30 um a side, while MIM.g allows 5625 um2 in one device, so
@@ -967,45 +1010,15 @@ or MPR); the right half of each row is drawn as the mirror image of the left:
 Output current and wire widths
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The step bench was run at the five corners (``signoff sim signoff/kerbuf.toml step
---corner C``, stages as schematics), and its decks were run again with ngspice in a
-scratch folder with a 0 V source in series with each part of the load. Peaks of the
-current into the load, over both trim codes of each corner:
-
-=========  ============  ==============  ===========
-corner     total (mA)    50 pF (mA)      2 kOhm (mA)
-=========  ============  ==============  ===========
-tt         0.859         0.520           0.680
-slow_cold  0.755         0.478           0.605
-slow_hot   0.809         0.674           0.600
-fast_cold  0.940         0.500           0.759
-fast_hot   1.005         0.666           0.755
-=========  ============  ==============  ===========
-
-The largest is 1.005 mA, into out at fast_hot and code 8. The two parts do not peak at
-the same time. The rule is that of the SG13G2 Process Specification (Rev. 1.2, section
-2.15, Maximum Current Densities, 11 years at 105 C): 1 mA/um on Metal1, 2 mA/um on Metal2
-to Metal5 above 0.3 um of width, and 0.4 mA for each Via1 to Via4. The output device
-that drives the load also carries the other device's idle current, so the paths are sized
-for at least 6 mA, six times the peak:
-
-===========================  =======  =========  ==============
-path                         metal    width      limit
-===========================  =======  =========  ==============
-vdd rail over MOP            Metal3   4.0 um     8.0 mA
-vdd from MOP to the rail     Metal4   3 x 2 um   12 mA
-vss rail under MON           Metal3   3.6 um     7.2 mA
-out between MON and MOP      Metal4   3.0 um     6.0 mA
-out to the right edge        Metal4   3.0 um     6.0 mA
-drain and source bands       Metal3   3.2 um     6.4 mA
-===========================  =======  =========  ==============
-
-Each band reaches its strips through at least 64 via2, and each Metal4 path its bands
-through at least 36 via3 (14 mA). Every Metal2 strip of MON carries at most an eighth
-of the current, well under the 0.6 mA of a 0.2 um line.
+The paths were first sized for 6 mA, six times the largest current of the step bench
+into the rated load (1.005 mA at fast_hot, code 8). Since the current limit they carry
+15 mA, the top of its window, and their table is in the section "Output current limit".
 
 Checks
 ~~~~~~
+
+These are the checks of the first drawing. Those of the stage with the current limit are
+in the section "Output current limit".
 
 ``signoff run signoff/kerbuf_output.toml --only drc,lvs,pex`` (13 s) gives no error in the
 kit's DRC deck, an LVS match of 33 devices and 13 ports, and 1513 fF of wiring
@@ -1063,8 +1076,9 @@ layout/kerbuf.tcl assembles the macro from the three drawn blocks. It reads thei
 GDS files read-only, so that each block is written back unchanged with the EXTBlock layer
 that was added to its rppd cells, places them as the instances xbias, xinput and xoutput,
 and wires them with straight Metal3 and Metal4. ``make layout`` writes
-build/gds/kerbuf.gds and build/lef/kerbuf.lef. The macro is 974 um by 116.5 um
-(0.1135 mm2, against the 0.15 mm2 budget).
+build/gds/kerbuf.gds and build/lef/kerbuf.lef. The macro is 1050.5 um by 116.5 um
+(0.1224 mm2, against the 0.15 mm2 budget) since the current limit widened the output
+stage. It was 974 um wide before.
 
 Floorplan
 ~~~~~~~~~
@@ -1095,10 +1109,10 @@ Supplies
 
 vss and vdd are 8 um Metal3 straps along the bottom and the top edge of the macro, each
 reaching both side edges, so 16 mA at 2 mA/um (the current-density rule of the output
-stage section). vss reaches the output stage through its own 3.6 um rail, which lies on
-the strap over the whole width of the output pair. vdd reaches the output stage through
-a Metal4 riser 8 um wide from the strap down to the stage's 4 um vdd rail over MOP, with
-128 via3 at the rail and 256 at the strap. The bias generator and the input stage draw
+stage section), which also carries the 15 mA of a short. vss reaches the output stage
+through the stage's Metal3 vss plate under MON, which overlaps the strap by 65.2 um. vdd
+reaches the output stage through a Metal4 riser 8 um wide from the strap down onto the
+stage's Metal4 sheet over MOP, with 256 via3 at the strap. The bias generator and the input stage draw
 well under 1 mA together and reach the vdd strap each through one 0.6 um Metal4 column.
 Where the vss strap joins the output stage's vss rail the two form a Metal3 area over
 10 um in both directions, whose nearest neighbour (the out band of MON) is 0.6 um away,
@@ -1109,7 +1123,8 @@ Substrate ties
 
 A 0.8 um substrate tie ring runs 0.6 um inside the macro's edge, and a vertical strip in
 the gap before the output stage closes a second ring around the output stage, inside
-which the stage has its own ring around the output pair. The bottom side of the ring lies
+which the stage has its own ring around the output pair. The ring and the strip are
+low-voltage ties, so that the top cell holds no thick oxide (see the failures below). The bottom side of the ring lies
 under the vss strap and is tied up to it every 10 um through via1 and via2. The other
 sides reach vss through the ring's Metal1 and the blocks' own ties.
 
@@ -1125,15 +1140,15 @@ Every port is a pin at the macro edge on a routing track of its layer (Metal3 at
 - inp and inn on the bottom edge on Metal4, 0.96 um apart, next to the input stage's own
   inp and inn columns, which they meet with a 0.08 um jog each. They are 440 um from out
   and 530 um from the tester pins.
-- out on the right edge: a Metal3 pad 8 um wide over the output stage's out column and
-  its stub to the edge, with 96 and 246 via3.
+- out on the right edge: a Metal3 pad 8 um wide from the end of the output stage's
+  Metal4 out strap to the edge, with 112 via3.
 - vdd and vss at both ends of their straps.
 
 The LEF abstract is written by Magic's ``lef write -hide`` at the end of the same script,
 after the pin directions and uses and the outline (FIXED_BBOX) are set, and gets one first
 line that names the script. lef/kerbuf.lef is that file as committed. signoff's rebuilt
 check holds it equal to the one make writes, and its lef check finds 12 pins, a size of
-974 by 116.5 um and no metal outside a PIN or OBS.
+1050.5 by 116.5 um and no metal outside a PIN or OBS.
 
 Wire loads of the top level
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1161,6 +1176,9 @@ were raised to 45 fF each.
 
 Checks
 ~~~~~~
+
+The figures of this section are those of the macro before the current limit. Its checks
+with the limit are in the section "Output current limit".
 
 signoff/kerbuf_macro.toml lists the cell kerbuf alone. Its schematic is
 build/netlist/kerbuf.spice, which make writes from the three leaf netlists and the top
@@ -1219,4 +1237,345 @@ Bias lines above their estimate
     output stage, against 30 fF estimated in cells/kerbuf.spice. Fix: the estimates were
     raised to 45 fF. Every row of signoff/kerbuf.toml is met with them.
 
+Thick-oxide sliver at 1050 um
+    Once the output stage grew and the macro became 1050.5 um wide, the kit's deck
+    failed TGO.e and TGO.f twice each: with the kit's high-voltage substrate ties in the
+    ring, Magic wrote a 0.1 um ThickGateOx sliver 0.3 um above the ring's bottom side,
+    which it did not write at 974 or 1000 um. Fix: the ring and the strip are drawn as
+    low-voltage ties, which hold no thick oxide. The ring holds no device.
+
 After the first build the kit's DRC deck and LVS passed at their first run.
+
+Output current limit
+--------------------
+
+The output pair had no limit of its own: with out shorted through 1 Ohm the three
+extracted blocks sourced 41 to 104 mA and sank 59 to 121 mA over the corners. Each output
+device now has a sensed-copy current limit. A copy of one output finger carries 1/64 of
+the device's current, a current-matched common-gate pair holds the copy's drain at out so
+that the copy follows the output device into triode, and the copy current is compared
+with a current offset plus the drop across an rppd resistor. Once the drop passes a
+threshold a single comparator transistor pulls the Miller node of the gate (miller_p or
+miller_n) towards its rail, which turns the output device back. In normal use the
+comparator sees no gate drive at all, because the offset holds the compare node at its
+rail. The limit needs no bias line of its own beyond isnk_sum, and the stage's ports are
+unchanged.
+
+Source side (the sink side is its mirror image, with the devices in brackets):
+
+- MSP (MSN) copies one finger of MOP (MON) at the same width, length and orientation,
+  beside it in its row.
+- MTP and MTPD (MTN and MTND) are the Vds equalizer. MTP carries the copy from copy_p to
+  the mirror, and MTPD carries an equal current out of out, so their gate-source voltages
+  match and copy_p sits at out. MTP's body is copy_p and MTPD's is out, each in its own
+  well, so that the pair also matches in body effect.
+- MN1 to MN3 (MP1 to MP3) mirror the copy 1:1:1 into MTPD and into the compare node.
+- MBP (MBQ, MBD and MBN) sources an offset of 4 Iref (2 Iref) into the compare node from
+  isnk_sum. RSP (RSN) carries the rest of the copy current.
+- MLP (MLN) is the comparator and clamp. Its drain is on the Miller node.
+
+=====  ==============  =====================================================================
+name   size            reason
+=====  ==============  =====================================================================
+MSP    5u/0.4u         one MOP finger, copy ratio 1:64 (66.1 to 66.5 in the short)
+MSN    2.5u/0.45u      one MON finger, copy ratio 1:64 (73 to 132 in the short)
+MTP    10u/0.5u        common gate at up to 150 uA, matched to MTPD
+MTPD   10u/0.5u        MTP's twin
+MTN    5u/0.5u         as MTP, NMOS
+MTND   5u/0.5u         MTN's twin
+MN1-3  10u/1u          1:1:1 mirror of the source copy
+MP1-3  20u/1u          1:1:1 mirror of the sink copy
+RSP    2u x 120u       15.6 kOhm, the threshold's resistor part at about 90 uA
+RSN    2u x 180u       23 kOhm, longer than RSP because MON's current climbs above 3 V
+MBP    40u/1u          4 Iref offset, four times MPS
+MBQ    10u/1u          Iref into MBD
+MBD    20u/1u          diode for MBN
+MBN    40u/1u          2 Iref offset
+MLP    5u/1u           comparator and clamp, about 0.7 V of overdrive at 40 uA
+MLN    2.5u/1u         comparator and clamp
+RLN    2u x 60u        7.8 kOhm, lowers the sink loop's crossover
+=====  ==============  =====================================================================
+
+MOP and MON keep their widths and lengths and are drawn as 64 fingers (5 um and 2.5 um),
+the finger of their copy and of their translinear diode, so that each strip carries at
+most 0.47 mA at 15 mA (C3).
+
+Window budget (C2)
+~~~~~~~~~~~~~~~~~~
+
+The limit is the copy ratio times the copy current at which the comparator takes over
+the gate drive. That current is the offset plus the threshold drop over the resistor.
+Terms from an operating point of each short (out through 1 Ohm to the rail, input
+0.3 V from the other rail) at the five corners and both codes of the amplifier benches,
+a scratch run on the output stage's schematic with the bias generator and input stage
+extracted:
+
+==========================================  =================  =================
+term                                        source             sink
+==========================================  =================  =================
+offset, 4 Iref or 2 Iref                    20.8 to 37.8 uA    11.0 to 21.1 uA
+threshold drop (comparator, RLN on sink)    1.23 to 1.53 V     1.42 to 2.11 V
+resistor current, drop over RSP or RSN      80 to 103 uA       61 to 94 uA
+copy current at the limit                   101 to 141 uA      72 to 116 uA
+spread of the copy current                  1.40               1.61
+copy ratio in the short                     66.1 to 66.5       73.4 to 132.4
+limit (copy ratio times copy current)       6.5 to 8.9 mA      5.6 to 12.0 mA
+==========================================  =================  =================
+
+Iref grows with temperature while the comparator's threshold falls, so the two parts of
+the copy current partly cancel: at fast_hot the offset is highest and the drop lowest.
+The untrimmed R_S enters through Iref only, and the trimmed code moves the limit by 5 to
+20% against code 8. The source copy ratio stays within 0.6%, since MOP's current barely
+depends on its Vds. MON's current rises about 70% between 3.0 and 3.6 V of Vds at
+fast_cold (impact ionisation in the short channel), while the equalizer cannot hold the
+copy above vdd less MTN's gate-source voltage (about 2.3 V at 3.6 V), so the sink copy
+ratio grows to 132 at fast_cold. That term is why the sink offset is half the source
+offset and RSN is longer than RSP.
+
+Mismatch, from 30 samples of the short bench at slow_cold and fast_hot (a scratch run
+outside CI, extracted blocks, each sample at its own trimmed code and at code 8):
+
+==========  =====  =============================  =============================  ===========
+corner      codes  source at code 8, mean and     sink at code 8, mean and       range, both
+                   sigma (mA)                     sigma (mA)                     codes (mA)
+==========  =====  =============================  =============================  ===========
+slow_cold   12-13  6.44, 0.17 (2.7%)              5.68, 0.18 (3.2%)              5.32 to 7.27
+fast_hot    3-4    8.87, 0.22 (2.5%)              10.79, 0.35 (3.2%)             7.83 to 11.47
+==========  =====  =============================  =============================  ===========
+
+The sigma is close to the estimate from the kit's A_VT for the copy alone (MSN at
+2.5u/0.45u, about 3 to 4% at its gm/Id in the short), so the copy's mismatch is the
+largest mismatch term. No sample overshot by more than 0.01% or took more than 0.98 us
+to recover. One sample at slow_cold stalled ngspice after the first release at 10 ns
+time steps; the bench now steps by at most 5 ns, and that sample then ran.
+
+The window holds every term. Over the five corners and both codes the limit runs from
+5.68 mA (sink, slow_cold, code 8) to 12.08 mA (sink, fast_cold, code 8), and three sigma
+of mismatch (about 10%) take these to 5.1 and 13.3 mA, inside 2.5 to 15 mA.
+
+Limit loop (C4)
+~~~~~~~~~~~~~~~
+
+With out held by the short, the clamp drives the Miller node. Seen from there the
+Miller capacitor goes to out, so the node integrates the clamp current with no zero
+after it, and the gate follows through RZP with MOP's (MON's) gate capacitance, a pole
+near 100 MHz. The Miller capacitor is the loop's dominant pole on purpose. The loop's
+gain is set by the comparator's transconductance: MLP runs at about 0.7 V of overdrive,
+and MLN, whose NMOS would run at under half of that, is degenerated by RLN. Loop gain
+with the loop broken at the comparator's gate by 1 MH and 1 F, in each short at code 8
+(a scratch ac run on the output stage's schematic, the other blocks extracted):
+
+=========  ==================  ==================
+corner     source: crossover,  sink: crossover,
+           margin              margin
+=========  ==================  ==================
+tt         16.7 MHz, 74 deg    17.3 MHz, 67 deg
+slow_cold  13.0 MHz, 86 deg    17.4 MHz, 65 deg
+slow_hot   9.9 MHz, 92 deg     12.2 MHz, 72 deg
+fast_cold  21.7 MHz, 72 deg    23.4 MHz, 63 deg
+fast_hot   17.6 MHz, 74 deg    13.7 MHz, 78 deg
+=========  ==================  ==================
+
+Before RLN the sink loop crossed at 37 to 50 MHz with 37 to 40 deg. The short bench's
+overshoot figure read only 3 to 7% on that loop, so the figure sees a ring only well
+below 40 deg, and these runs give the margin itself.
+
+Normal operation
+~~~~~~~~~~~~~~~~
+
+In use each copy carries 1/64 of its output device's current, under 25 uA at the
+common-mode ends, which is under or near the offset, so the compare nodes sit within
+0.11 V of their rails and the comparators carry leakage only (under 0.2 nA at fast_hot
+with out at 0.3 V and 3.3 V, a scratch operating point on the schematic). The limit adds
+to the gate and Miller nodes only the copies' gates and the comparators' drains, and to
+out the equalizer's wells and drains. Before, from the CI run on commit b466131, and
+after:
+
+==================================  ====================  ====================
+figure                              before (CI, b466131)  after (620f05c)
+==================================  ====================  ====================
+phase margin, fast_cold             65.82 deg             68.31 deg
+loop phase at 1 Hz, fast_cold       0.90 deg              0.86 deg
+UGF, slow_hot                       7.93 MHz              7.82 MHz
+swing from vdd, slow_cold           18.7 mV               19.0 mV
+swing from vss, slow_cold           5.8 mV                6.4 mV
+open-loop gain, worst corner        91.8 dB (fast_hot)    91.0 dB (fast_hot)
+gate-node conductance, worst        39.5 nS (slow_hot)    23.9 nS (slow_cold)
+power, tt                           2.41 mW               2.95 mW
+==================================  ====================  ====================
+
+"after" is the ``signoff run signoff/kerbuf.toml`` on commit 620f05c, three extracted
+blocks, the worse of code 8 and the trimmed code. The power rose because the output
+pair's quiescent current rose (the output stage alone from 1.80 to 2.35 mW at tt): with
+MON and MOP drawn in the fingers of D1N and D1P, the translinear loop now copies the
+diodes' current density exactly, while the old 10 um and 8 um fingers carried less current
+per um than the single-finger diodes. The higher quiescent current also raised the phase
+margin. The limit's own current is about 3 times each copy's share (the copy, MTPD or
+MTND, and the compare node), under 20 uA a side in use.
+
+Paths (C3)
+~~~~~~~~~~
+
+out, vdd and vss are sized for 15 mA, the top of the window, by the rule of the SG13G2
+Process Specification (Rev. 1.2, section 2.15, Maximum Current Densities): 1 mA/um on
+Metal1, 2 mA/um on Metal2 to Metal5 above 0.3 um of width and 0.4 mA for each Via1 to
+Via4, with 0.6 mA on a 0.2 um strip. Widths and via counts were counted in the built
+GDS as the stage was drawn, before RLN was added, which carries none of these currents:
+
+===========================================  ======  ====================  =========  ========
+path                                         metal   width or vias         current    limit
+===========================================  ======  ====================  =========  ========
+macro vss strap                              Metal3  8.0 um                15 mA      16 mA
+strap onto the stage's vss plate             Metal3  65.2 um of overlap    15 mA      130 mA
+vss plate under the MON row                  Metal3  65.2 um               15 mA      130 mA
+vss plate to MON's source extensions         Via2    192                   15 mA      76.8 mA
+MON source strips and extensions             Metal2  32 x 0.2 um           0.47 mA    0.6 mA
+MON drain strips                             Metal2  33 x 0.2 um           0.47 mA    0.6 mA
+inside one MON strip                         Via1    6                     0.47 mA    2.4 mA
+MON drains to the out band                   Via2    132                   15 mA      52.8 mA
+out band over MON                            Metal3  2.45 um               0.5 mA     4.9 mA
+out band to the out strap                    Via3    428                   15 mA      171 mA
+out strap over MON to the right edge         Metal4  8.25 um               15 mA      16.5 mA
+out column, strap to MOP's plate             Metal4  8.0 um                15 mA      16 mA
+out plate under MOP, Metal3 and Metal4       Metal3  4.0 + 4.0 um          15 mA      16 mA
+MOP drains to the out plate                  Via2    264                   15 mA      105.6 mA
+MOP drain and source strips                  Metal2  33 and 32 x 0.2 um    0.47 mA    0.6 mA
+inside one MOP strip                         Via1    11                    0.47 mA    4.4 mA
+vdd band to MOP's sources                    Via2    288                   15 mA      115 mA
+vdd band over MOP                            Metal3  4.72 um               0.5 mA     9.4 mA
+vdd band to the vdd sheet                    Via3    1107                  15 mA      443 mA
+vdd sheet over MOP                           Metal4  10.4 um               15 mA      20.8 mA
+macro vdd strap                              Metal3  8.0 um                15 mA      16 mA
+vdd strap to the riser                       Via3    256                   15 mA      102 mA
+macro vdd riser onto the stage's sheet       Metal4  8.0 um                15 mA      16 mA
+macro out pad                                Metal3  8.0 um                15 mA      16 mA
+out pad to the stage's out strap             Via3    112                   15 mA      44.8 mA
+===========================================  ======  ====================  =========  ========
+
+A band over a row is fed by via3 every 0.5 um, so it carries under 0.5 mA between two of
+them. The stage's own vdd rail (Metal3, 3.95 um) carries only the other blocks' current
+in the macro. The Metal5 strip to the Miller capacitors is not on a 15 mA path.
+
+Checks
+~~~~~~
+
+On commit 620f05c: ``signoff run signoff/kerbuf_output.toml`` passes drc, lvs (54 devices
+and 13 ports), pex (1872 fF of wiring) and output_stage_power (2.35 mW). ``signoff run
+signoff/kerbuf_macro.toml`` passes drc, lvs (140 devices and 12 ports), pex (6275 fF),
+lef (12 pins, 1050.5 by 116.5 um), rebuilt and its stability rows. The merged extraction
+of the output stage holds 85 devices. ``make rules`` gives 8.03 um as the largest distance
+from N+ to a substrate tie in the output stage (LU.b), and 0.600 um against the 0.6 um
+rule as the smallest space of a wide Metal4 plate there (M4.f) and of the wide Metal3 in
+the macro (M3.f). Magic no longer prints "parent and child disagree on CIF" when it
+writes the macro, since the ring carries no thick oxide. The wire-load test finds every
+estimate of cells/kerbuf.spice at or above the drawn macro (out: 40 fF estimated, 1.4 fF
+of top-level wiring drawn).
+
+Short bench
+~~~~~~~~~~~
+
+benches/short.sp removes the load and shorts out through 1 Ohm to vss with the input at
+vdd - 0.3 V from 3 to 13 us, releases it, moves the input to 0.3 V at 23 us and shorts
+out to vdd from 26 to 36 us, and releases it again. The short's resistance falls from
+1 MOhm to 1 Ohm in equal decades over 50 ns. The same deck runs once more with no short,
+which gives where out must end after each release, and twice more with one short held
+from the start and its source stepped by 100 mV with a 1 ns edge at 0.1 ns time steps.
+A dc sweep of each short's source gives the datasheet's curve. kerbuf/short_circuit.py
+takes the currents over the last 1 us of each short, the overshoot as the current's
+swing back past its value at the end of the step run over its first swing, and the
+recovery as the time from each release until out stays within 1 mV of the run with no
+short. It gives no recovery unless out ends within 10 mV of its input and the supply
+current within 2% of the run with no short (C1).
+
+Figures of the short bench in the same run (signoff/kerbuf.toml on commit 620f05c),
+at code 8 and at the trimmed code:
+
+=========  ====  ==============  ============  =========  ==========
+corner     code  source (mA)     sink (mA)     overshoot  recovery
+                                               (%)        (us)
+=========  ====  ==============  ============  =========  ==========
+tt         8     7.45            7.19          0          0.81
+slow_cold  8     6.52            5.68          0          0.93
+slow_cold  12    6.93            6.10          0          0.78
+slow_hot   8     7.64            6.81          0          0.62
+slow_hot   12    8.05            7.46          0          0.54
+fast_cold  8     7.41            12.08         0          0.95
+fast_cold  3     6.90            9.65          0          1.15
+fast_hot   8     8.96            10.82         0          0.64
+fast_hot   3     8.23            9.53          0          0.77
+=========  ====  ==============  ============  =========  ==========
+
+Before the limit, operating points of the same shorts on the three extracted blocks of
+commit b466131 at code 8 (a scratch run) gave 74.1 and 88.0 mA at tt, 56.5 and 71.3 at
+slow_cold, 41.5 and 59.4 at slow_hot, 104.1 and 121.0 at fast_cold and 88.1 and
+101.9 mA at fast_hot, sourced and sunk. The chip now dissipates at most 45.1 mW in a
+short (fast_cold, code 8, short to vdd), against 0.44 W in one device before. The
+planted fault copy_mirror_output_on_equal_p takes the source short to 47 to 117 mA and
+is caught by short_circuit_current at every corner.
+
+Failures met
+~~~~~~~~~~~~
+
+Copy saturated while the output device is in triode
+    The first copy drained into its resistor directly, so near a rail it stayed
+    saturated while MON was in triode and read far more than MON's share. The limit
+    engaged in normal use: open_loop's gain at 0.3 V and fast_cold fell to 77.7 dB and
+    the low swing at slow_cold grew from 5.8 to 43.5 mV. An equalizer whose diode ran on
+    a fixed bias current then held the copy's drain about 1 V above out at the limit
+    current, and left no limit within about 1.1 V of the far rail (29 to 34 mA at tt
+    with out at 2.2 to 2.8 V, a scratch dc sweep). The equalizer now carries the copy
+    current on both sides, so the copy's drain sits at out at every current.
+
+Operating point lost in open_loop
+    With the equalizer's PMOS bodies on vdd, ngspice fell back to a transient operating
+    point at one common-mode point at fast_cold, which left inn and out apart across the
+    loop-break inductor and a flat -36 dB loop. With each body on its own source the pair
+    matches at every out and every operating point converges.
+
+Comparator leakage at fast_hot
+    Referred to the plain resistor drop, MLP conducted 18 nA at fast_hot with out at
+    3.3 V, and the gain there fell to 75.7 dB. The current offset holds the compare node
+    at its rail in use and the leakage fell to 0.15 nA.
+
+Sink limit high at fast_cold
+    MON's current at 3.6 V of Vds took the sink limit to 13.5 mA at fast_cold with a
+    4 Iref offset. The sink offset is now 2 Iref.
+
+Sink loop margin
+    Without RLN the sink loop had 37 to 40 deg of margin. RLN raised it to at least
+    63 deg.
+
+Solver stall when the short closes
+    A switch, or a conductance ramped linearly over 10 ns, moved out in well under 1 ns
+    and ngspice stopped with "timestep too small" at fast_cold and fast_hot. The
+    resistance now falls in equal decades over 50 ns.
+
+Copy ratio with MON's old fingers
+    A 2.5 um copy against 10 um fingers read a ratio far from 64 (45 against 32 uA per um
+    of width at fast_cold, a scratch run of the devices alone), because of the narrow
+    width effect. MON and MOP are drawn with their copy's finger.
+
+Own-well ties too close to the well edge
+    The first ties of MTP's and MTPD's own wells, and of the MOP row's well, failed
+    NW.e1 (the well reached 0.63 um past the tie). The wells now reach 0.76 um past the
+    short ties.
+
+Floating MOP row well
+    LVS found three PMOS bodies off vdd. The row's band was drawn before its n-well tie,
+    and a band puts vias only on strips that exist, so none landed on the tie. The tie is
+    drawn first.
+
+Single fingers 0.5 um off their taps
+    ab_n_mid, ab_p_mid and copy_p came out split in LVS, because the centres of the
+    single fingers in the output rows had been worked out 0.5 um left of where the
+    placement procedure puts them. Recomputed.
+
+RLN's lead on RBL's lead
+    RLN first took its lead down to a track at 32 um, across the top pad of RBL and RBR,
+    whose own leads run down from there, and LVS found bottom_degen_left merged with
+    clamp_degen_n. The track is at 35.6 um, above the pair.
+
+A two-finger diode drawn as a dummy
+    MBD at 20 um was first drawn as two fingers with the dummy's gate strap, which ties
+    each gate to the strip on its left, so the second gate went to vss. Its gates now go
+    up to the offset_bias track as any gate does.

@@ -1,4 +1,4 @@
-"""Crossing corners outside CI: each block bench and five amplifier benches at every crossing."""
+"""Crossing corners outside CI: each block bench and six amplifier benches at every crossing."""
 
 import argparse
 import math
@@ -15,7 +15,7 @@ from kerbuf import netlist, stages, trim_bench
 ROOT = trim_bench.ROOT
 CONFIG = "crossings/kerbuf_crossings.toml"
 OUT = os.path.join("build", "crossings")
-AMPLIFIER_BENCHES = ("open_loop", "gate_conductance", "supply_sweep", "startup_fast", "step")
+AMPLIFIER_BENCHES = ("open_loop", "gate_conductance", "supply_sweep", "startup_fast", "step", "short")
 RUN_TIMEOUT = 1800                   # s, one signoff sim of one bench at one corner
 JOBS = 4
 QUANTITIES = ("ids", "gm", "vds", "vdss")

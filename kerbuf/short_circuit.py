@@ -104,7 +104,7 @@ def overshoot(time, current, step, sign):
     if abs(swing) < SMALLEST_SWING:
         raise ShortError(f"the step at {step * 1e6:.3f} us moved the current by less than 1 uA")
     back = float(np.max(-np.sign(swing) * after[k:]))
-    return 100 * max(back, 0.0) / abs(swing)
+    return 100 * back / abs(swing) if back > 0 else 0.0
 
 
 def measure(folder):

@@ -279,22 +279,21 @@ tie n 310.6 49.0 318.9 49.4
 # OUTPUT PAIR
 # Each row holds D1N or D1P and the copy MSN or MSP, each between dummies, and then MON or
 # MOP. Every single finger is drawn at the output device's own width and length.
+proc output_row {side type w l y rail gate pitch width} {
+    global x
+    set x 333.0
+    mos xd${side}l $type $w $l 1 [next $pitch] $y $rail $rail $rail tie
+    mos xd1$side $type $w $l 1 [next $pitch] $y ab_${side}_mid $rail ab_${side}_mid tie
+    mos xd${side}m $type $w $l 1 [next $pitch] $y $rail $rail $rail tie
+    mos xms$side $type $w $l 1 [next $pitch] $y copy_$side $rail $gate
+    mos xd${side}r $type $w $l 1 [next $pitch] $y $rail $rail $rail tie
+    mos xmo$side $type $w $l 64 [next $width] $y out $rail $gate
+}
+
 set ymon 6.0
 set ymop 60.0
-set x 333.0
-mos xdnl nmos 2.5 0.45 1 [next 2.13] $ymon vss vss vss tie
-mos xd1n nmos 2.5 0.45 1 [next 2.13] $ymon ab_n_mid vss ab_n_mid tie
-mos xdnm nmos 2.5 0.45 1 [next 2.13] $ymon vss vss vss tie
-mos xmsn nmos 2.5 0.45 1 [next 2.13] $ymon copy_n vss gate_n
-mos xdnr nmos 2.5 0.45 1 [next 2.13] $ymon vss vss vss tie
-mos xmon nmos 2.5 0.45 64 [next 54.42] $ymon out vss gate_n
-set x 333.0
-mos xdpl pmos 5.0 0.4 1 [next 2.08] $ymop vdd vdd vdd tie
-mos xd1p pmos 5.0 0.4 1 [next 2.08] $ymop ab_p_mid vdd ab_p_mid tie
-mos xdpm pmos 5.0 0.4 1 [next 2.08] $ymop vdd vdd vdd tie
-mos xmsp pmos 5.0 0.4 1 [next 2.08] $ymop copy_p vdd gate_p
-mos xdpr pmos 5.0 0.4 1 [next 2.08] $ymop vdd vdd vdd tie
-mos xmop pmos 5.0 0.4 64 [next 51.22] $ymop out vdd gate_p
+output_row n nmos 2.5 0.45 $ymon vss gate_n 2.13 54.42
+output_row p pmos 5.0 0.4 $ymop vdd gate_p 2.08 51.22
 
 # Strips of a net in a row carried on Metal2 from the row's centre down to y_end
 proc extend {net x1 x2 y_row y_end} {

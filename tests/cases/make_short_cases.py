@@ -64,7 +64,7 @@ def step(sign, ring):
 
 def main():
     with open(HERE / "short_case.times", "w") as handle:
-        handle.write(" ".join(f"{value:g}" for value in TIMES) + "\n")
+        handle.write(NOTE + " ".join(f"{value:g}" for value in TIMES) + "\n")
     write("short_known.dat", run())
     write("short_reference.dat", run(shorted=False))
     write("short_swapped_order.dat", run(taus=(0.2e-6, 0.4e-6), currents=(8e-3, 6e-3)))
