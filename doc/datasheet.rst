@@ -58,7 +58,7 @@ Electrical characteristics
 Minimum and maximum are over the five corners (tt; ss with wcs passives at 3.0 V and
 -40 C or 105 C; ff with bcs passives at 3.6 V and -40 C or 105 C); typical is tt at 3.3 V
 and 27 C. Every figure comes from the ``signoff run`` inside .ci/run on a clean clone of
-commit CIHASH (CITIME on 8 cores). The last column names the bench and the source
+commit dea8336 (13 min 31 s on 8 cores). The last column names the bench and the source
 of the figure: E for the amplifier with its three drawn blocks extracted (the parallel
 fingers of each extraction merged), L for the extracted bias generator alone, S for the
 extracted stage alone, M for the model. The amplifier benches run at code 8 and at the

@@ -1405,7 +1405,8 @@ power, tt                           2.41 mW               2.95 mW
 ==================================  ====================  ====================
 
 "after" is the ``signoff run signoff/kerbuf.toml`` on commit 620f05c, three extracted
-blocks, the worse of code 8 and the trimmed code. The power rose because the output
+blocks, the worse of code 8 and the trimmed code. The CI run on a clean clone of commit
+dea8336 gave the same values. The power rose because the output
 pair's quiescent current rose (the output stage alone from 1.80 to 2.35 mW at tt): with
 MON and MOP drawn in the fingers of D1N and D1P, the translinear loop now copies the
 diodes' current density exactly, while the old 10 um and 8 um fingers carried less current

@@ -83,7 +83,7 @@ the LEF beside it.
 ## Results
 
 The table comes from the `signoff run` inside `.ci/run` on a clean clone of commit
-CIHASH with an empty HOME (CITIME on 8 cores), in which all five configurations ended
+dea8336 with an empty HOME (13 min 31 s on 8 cores), in which all five configurations ended
 SIGNOFF PASS.
 
 signoff/kerbuf.toml met all 20 spec items (the locked rows, the project's own rows
@@ -161,7 +161,7 @@ places. What is still open is listed in [signoff/pending](signoff/pending): the 
 stage's gm flatness aim, shown out of reach.
 The design notes ([doc/design_notes.rst](doc/design_notes.rst)) give the bias figures, the
 noise by device group, the trace and repair of the output stage's inner loop, the
-layouts, and the failures met while building. The review table is in
+layouts, the output current limit, and the failures met while building. The review table is in
 [doc/design_review.rst](doc/design_review.rst).
 
 ## Tools
