@@ -1388,8 +1388,17 @@ common-mode ends, which is under or near the offset, so the compare nodes sit wi
 0.11 V of their rails and the comparators carry leakage only (under 0.2 nA at fast_hot
 with out at 0.3 V and 3.3 V, a scratch operating point on the schematic). The limit adds
 to the gate and Miller nodes only the copies' gates and the comparators' drains, and to
-out the equalizer's wells and drains. Before, from the CI run on commit b466131, and
-after:
+out the equalizer's wells and drains.
+
+An operating point at mid-supply with the rated load, code 8, at slow_cold and slow_hot
+(a scratch run on the output stage's schematic, the other blocks extracted) leaves every
+device of the stage in saturation except MBP and MBN, which sit in triode on purpose,
+with 22 to 38 mV across them, holding the compare nodes at their rails. They saturate
+only when a short pulls the compare node away. The thinnest margins are MNL and MNR
+(60 mV at slow_cold, as before the limit) and MP2 (271 mV at slow_hot). MLP and MLN carry
+under 11 pA.
+
+Before, from the CI run on commit b466131, and after:
 
 ==================================  ====================  ====================
 figure                              before (CI, b466131)  after (620f05c)

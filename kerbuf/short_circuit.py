@@ -10,6 +10,7 @@ BAND = 1e-3            # V, recovered once out stays this close to the run with 
 END_BAND = 10e-3       # V, out must end this close to its input after a release
 SUPPLY_SHARE = 0.02    # the supply current must end this close to the run with no short
 SMALLEST_SWING = 1e-6  # A, a step that moves the current less than this shows no loop
+STEP_SPAN = 0.5e-6     # s, a step run must reach this far past its step
 
 
 class ShortError(ValueError):
@@ -122,6 +123,8 @@ def measure(folder):
     overshoots = []
     for name, sign in (("short_step_low.dat", 1), ("short_step_high.dat", -1)):
         step_time, (current,) = read_record(os.path.join(folder, name), 1)
+        if step_time[-1] < times[6] + STEP_SPAN:
+            raise ShortError(f"{name} ends at {step_time[-1] * 1e6:.3f} us, before its step has settled")
         overshoots.append(overshoot(step_time, current, times[6], sign))
 
     return {

@@ -150,3 +150,13 @@ def test_times_out_of_order_fail(tmp_path):
     (folder / "short.times").write_text("3e-6 23e-6 13e-6 26e-6 36e-6 46e-6 0.5e-6\n")
     with pytest.raises(short_circuit.ShortError, match="out of order"):
         short_circuit.measure(folder)
+
+
+def test_step_run_cut_short_fails(tmp_path):
+    # a transient that stops early leaves a step record without its settled end
+    folder = folder_with(tmp_path)
+    lines = (folder / "short_step_low.dat").read_text().splitlines()
+    (folder / "short_step_low.dat").write_text("\n".join(lines[:1300]) + "\n")
+    with pytest.raises(short_circuit.ShortError, match="before its step has settled"):
+        short_circuit.measure(folder)
+
