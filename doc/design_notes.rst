@@ -1394,8 +1394,9 @@ An operating point at mid-supply with the rated load, code 8, at slow_cold and s
 (a scratch run on the output stage's schematic, the other blocks extracted) leaves every
 device of the stage in saturation except MBP and MBN, which sit in triode on purpose,
 with 22 to 38 mV across them, holding the compare nodes at their rails. They saturate
-only when a short pulls the compare node away. The thinnest margins are MNL and MNR
-(60 mV at slow_cold, as before the limit) and MP2 (271 mV at slow_hot). MLP and MLN carry
+only when a short pulls the compare node away. The thinnest margin is MNL's and MNR's
+(60 mV at slow_cold, as before the limit), and among the new devices MP2's (271 mV at
+slow_hot). MLP and MLN carry
 under 11 pA.
 
 Before, from the CI run on commit b466131, and after:
